@@ -1,0 +1,50 @@
+# ============================================================================
+# __init__.py  Post-processing of ngspice testbench results
+# ============================================================================
+
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---- Frequency sweeps -------------------------------------------------------
+
+def check_sweep(frequency):
+    if len(frequency) < 2 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency sweep is not positive and increasing")
+
+
+def db_at(frequency, magnitude, target):
+    """Level in dB at target, interpolated linearly in log-log."""
+    check_sweep(frequency)
+    if not frequency[0] <= target <= frequency[-1]:
+        raise MeasureError(f"{target:g} Hz lies outside the sweep "
+                           f"({frequency[0]:g} to {frequency[-1]:g} Hz)")
+    with np.errstate(divide="ignore"):
+        level = 20 * np.log10(magnitude)
+    value = np.interp(np.log10(target), np.log10(frequency), level)
+    if not np.isfinite(value):
+        raise MeasureError(f"magnitude is zero near {target:g} Hz")
+    return value
+
+
+# ---- Command line -----------------------------------------------------------
+
+def run(program, measurement):
+    """Print figures as 'name = value', or one error line and exit status 1."""
+    try:
+        figures = measurement()
+        for name, value in figures.items():
+            if not np.isfinite(value):
+                raise MeasureError(f"{name} is not finite")
+    except (MeasureError, OSError) as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
