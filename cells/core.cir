@@ -4,13 +4,13 @@
 .subckt core VDD VSS X1 X2 Y1 Y2 IREF VN VA XB
 
 * reference
-XMND IREF VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=20 nf=10 ; 10 unit fingers of 2 um at 0.5 nA, IREF sink
+XMND IREF VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=10 ; 10 units at 0.5 nA, IREF sink
 
 * input pair
-XMP1 Y1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=70 nf=25 ; 25 unit fingers of 2.8 um, 12.5 nA, WL 210 um2
-XMP2 Y2 X2 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=70 nf=25 ; matches MP1
-XMN1 Y1 VB VSS B1 sky130_fd_pr__nfet_01v8_lvt L=4 W=50 nf=25 ; 25 unit fingers, N1 = 2.5, WL 200 um2
-XMN2 Y2 VB VSS B2 sky130_fd_pr__nfet_01v8_lvt L=4 W=50 nf=25 ; matches MN1
+XMP1 Y1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=2.8 nf=1 mult=25 ; 25 units, 12.5 nA, WL 210 um2
+XMP2 Y2 X2 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=2.8 nf=1 mult=25 ; matches MP1
+XMN1 Y1 VB VSS B1 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=25 ; 25 units, N1 = 2.5, WL 200 um2
+XMN2 Y2 VB VSS B2 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=25 ; matches MN1
 XCB1 X1 B1 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=5 ; body coupling, 5 units against about 0.4 pF of well
 XCB2 X2 B2 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=5 ; matches CB1
 XDW1 B1 VSS sky130_fd_pr__diode_pw2nd_05v5 area=260 perim=66 ; p-well to deep n-well, well of MN1
@@ -37,18 +37,18 @@ XCS1 X1 VA sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=6 ; k = 2 CS / (2 CS + S load
 XCS2 X2 VA sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=6 ; matches CS1
 
 * replica half-stage
-XMPR YR VA VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=28 nf=10 ; MP1 / 2.5
-XMNR YR VB VSS BR sky130_fd_pr__nfet_01v8_lvt L=4 W=20 nf=10 ; MN1 / 2.5
+XMPR YR VA VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=2.8 nf=1 mult=10 ; MP1 / 2.5
+XMNR YR VB VSS BR sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=10 ; MN1 / 2.5
 XCBR VA BR sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=2 ; CB1 / 2.5
 XDWR BR VSS sky130_fd_pr__diode_pw2nd_05v5 area=110 perim=44 ; p-well to deep n-well, well of MNR
 XMRBRA RBR BR BR BR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRB1A
 XMRBRB RBR VSS VSS VSS sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRB1B
 
 * replica error amplifier
-XMEA1 VB VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=6 nf=3 ; 1.5 nA reference side
-XMEA2 PG YR VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=6 nf=3 ; senses YR against VN
-XMEA3 PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=8.4 nf=3 ; mirror diode
-XMEA4 VB PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=8.4 nf=3 ; mirror output
+XMEA1 VB VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=3 ; 1.5 nA reference side
+XMEA2 PG YR VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=3 ; senses YR against VN
+XMEA3 PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=2.8 nf=1 mult=3 ; mirror diode
+XMEA4 VB PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=2.8 nf=1 mult=3 ; mirror output
 XCVB VB VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=2 ; dominant pole of the replica loop
 
 * S servo

@@ -4,18 +4,18 @@
 .subckt stage2 VDD VSS Y1 Y2 OUTP OUTN CMC
 
 * common sources
-XMN3 OUTP Y1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=30 nf=15 ; 3 units of MND, N2 = 1.5
-XMN4 OUTN Y2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=30 nf=15 ; matches MN3
+XMN3 OUTP Y1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=15 ; 15 units of MND, N2 = 1.5
+XMN4 OUTN Y2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=15 ; matches MN3
 
 * loads
-XMP3 OUTP CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=42 nf=15 ; 1.5 times MPR
-XMP4 OUTN CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=42 nf=15 ; matches MP3
+XMP3 OUTP CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=2.8 nf=1 mult=15 ; 1.5 times MPR
+XMP4 OUTN CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=2.8 nf=1 mult=15 ; matches MP3
 
 * Miller compensation
 XCC1 OUTP CZ1 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=9 ; 4.5 pF, GBW about 12 kHz
 XCC2 OUTN CZ2 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=9 ; matches CC1
-XMZ1 CZ1 VDD Y1 VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=0.42 nf=1 ; zero-nulling resistor, triode
-XMZ2 CZ2 VDD Y2 VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=0.42 nf=1 ; matches MZ1
+XMZ1 CZ1 VDD Y1 VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ; nulling resistor, about 1/gm of MN3 in triode
+XMZ2 CZ2 VDD Y2 VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ; matches MZ1
 
 * wire loads
 CWO1 OUTP VSS 50f ; wire load estimate

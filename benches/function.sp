@@ -1,0 +1,78 @@
+* function : channel gain from a 10 Hz transient with rail ripple
+.include spice/arlume.spice
+.include benches/fixture.inc
+.param gain=1
+
+* supply with 20 mV square ripple at 1 kHz
+vdd  vdd 0 pulse({vdd-0.01} {vdd+0.01} 0.5m 1u 1u 499u 1m)
+
+* 1 mVpk differential at 10 Hz
+vsp  sp body sin(0  0.5m 10)
+vsn  sn body sin(0 -0.5m 10)
+
+* nominal gain of the selected range, dB
+vnom nom 0 {20+12*gain}
+
+.options method=gear
+
+.control
+save v(inp) v(inn) v(outp) v(outn) v(nom) v(vdd) v(vmid) v(xdut.x1) v(xdut.x2) v(xdut.y1) v(xdut.y2) v(xdut.va) v(xdut.xcore.vb) v(xdut.xcore.yr) v(iref) v(xdut.cmc) v(xdut.xb)
+op
+
+* operating point in regulation
+let vdc = v(vdd)
+let ok = 1
+if abs(v(xdut.xcore.yr) - v(iref)) > 0.02
+  let ok = 0
+end
+if abs(v(xdut.xcore.vb) - v(iref)) > 0.03
+  let ok = 0
+end
+if abs(v(xdut.x1) - v(xdut.va)) > 0.03
+  let ok = 0
+end
+if abs(v(xdut.x2) - v(xdut.va)) > 0.03
+  let ok = 0
+end
+if abs(v(outp) - v(vmid)) > 0.03
+  let ok = 0
+end
+if abs(v(outn) - v(vmid)) > 0.03
+  let ok = 0
+end
+if v(xdut.cmc) < 0.02 | v(xdut.cmc) > vdc - 0.02
+  let ok = 0
+end
+if v(xdut.xb) < 0.01 | v(xdut.xb) > vdc - 0.01
+  let ok = 0
+end
+set opok = "$&ok"
+set nominal = "$&v(nom)"
+echo "operating point in regulation: $opok"
+
+tran 20u 0.2
+linearize
+let vin  = v(inp) - v(inn)
+let vout = v(outp) - v(outn)
+let phase = 2*pi*10*time
+let n = length(time)
+let first = floor(n/2)
+let last = n - 2
+let sn = sin(phase)
+let cs = cos(phase)
+let win = vin[first,last]
+let wout = vout[first,last]
+let wsn = sn[first,last]
+let wcs = cs[first,last]
+let ains = 2*mean(win*wsn)
+let ainc = 2*mean(win*wcs)
+let aouts = 2*mean(wout*wsn)
+let aoutc = 2*mean(wout*wcs)
+let gain_db = db(sqrt(aouts^2 + aoutc^2) / sqrt(ains^2 + ainc^2))
+let gain_err_db = abs(gain_db - $nominal)
+echo "gain_measured_db = $&gain_db"
+if $opok = 1
+  echo "gain_err_db = $&gain_err_db"
+end
+.endc
+.end
