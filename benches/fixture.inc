@@ -13,11 +13,12 @@ rref  vdd iref 2g
 cref  vdd iref 1p
 
 * electrodes, 51 kOhm || 47 nF a lead, reference lead to VMID
-rer  body vmid 51k
+.param electrode_noise=1
+rer  body vmid 51k noisy={electrode_noise}
 cer  body vmid 47n
-rep  sp   inp  51k
+rep  sp   inp  51k noisy={electrode_noise}
 cep  sp   inp  47n
-ren  sn   inn  51k
+ren  sn   inn  51k noisy={electrode_noise}
 cen  sn   inn  47n
 
 * sampling loads

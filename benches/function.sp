@@ -16,39 +16,11 @@ vnom nom 0 {20+12*gain}
 .options method=gear
 
 .control
-save v(inp) v(inn) v(outp) v(outn) v(nom) v(vdd) v(vmid) v(xdut.x1) v(xdut.x2) v(xdut.y1) v(xdut.y2) v(xdut.va) v(xdut.xcore.vb) v(xdut.xcore.yr) v(iref) v(xdut.cmc) v(xdut.xb)
 op
 
-* operating point in regulation
-let vdc = v(vdd)
-let ok = 1
-if abs(v(xdut.xcore.yr) - v(iref)) > 0.02
-  let ok = 0
-end
-if abs(v(xdut.xcore.vb) - v(iref)) > 0.03
-  let ok = 0
-end
-if abs(v(xdut.x1) - v(xdut.va)) > 0.03
-  let ok = 0
-end
-if abs(v(xdut.x2) - v(xdut.va)) > 0.03
-  let ok = 0
-end
-if abs(v(outp) - v(vmid)) > 0.03
-  let ok = 0
-end
-if abs(v(outn) - v(vmid)) > 0.03
-  let ok = 0
-end
-if v(xdut.cmc) < 0.02 | v(xdut.cmc) > vdc - 0.02
-  let ok = 0
-end
-if v(xdut.xb) < 0.01 | v(xdut.xb) > vdc - 0.01
-  let ok = 0
-end
-set opok = "$&ok"
+.include benches/opcheck.inc
 set nominal = "$&v(nom)"
-echo "operating point in regulation: $opok"
+save v(inp) v(inn) v(outp) v(outn)
 
 tran 20u 0.2
 linearize

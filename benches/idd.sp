@@ -1,0 +1,29 @@
+* idd : supply current with the reference current, averaged in a transient
+.include spice/arlume.spice
+.include benches/fixture.inc
+.param gain=1
+
+* supply with 20 mV square ripple at 1 kHz
+vdd  vdd 0 pulse({vdd-0.01} {vdd+0.01} 0.5m 1u 1u 499u 1m)
+
+* electrodes at rest
+vsp  sp body 0
+vsn  sn body 0
+
+.options method=gear
+
+.control
+op
+.include benches/opcheck.inc
+save i(vdd)
+
+* The ripple's charging spikes cancel over whole periods, so the mean is
+* taken over ten of them after two settling periods.
+tran 2u 12m
+meas tran idd_avg avg i(vdd) from=2m to=12m
+let idd_na = -1e9*idd_avg
+if $opok = 1
+  echo "idd_na = $&idd_na"
+end
+.endc
+.end

@@ -1,0 +1,26 @@
+* noise : input-referred noise from 1 to 150 Hz, electrodes noiseless
+.include spice/arlume.spice
+.include benches/fixture.inc
+.param gain=1
+.param electrode_noise=0
+
+vdd  vdd 0 {vdd}
+
+* differential drive, sn mirrors sp about the reference lead
+vsp  sp body dc 0 ac 1
+esn  sn body sp body -1
+
+.control
+op
+.include benches/opcheck.inc
+
+* The differential input is twice vsp, so the figure is twice the noise
+* referred to vsp.
+noise v(outp,outn) vsp dec 20 1 150
+setplot noise2
+let vn_uvrms = 2e6*inoise_total
+if $opok = 1
+  echo "vn_uvrms = $&vn_uvrms"
+end
+.endc
+.end

@@ -1,0 +1,23 @@
+* ----------------------------------------------------------------------
+* opcheck.inc : operating point in regulation
+* ----------------------------------------------------------------------
+
+* A failed .op falls back to a transient one and can leave a loop at a
+* rail, so every servo is checked and opok stays 0 unless all hold.
+let opvdd = v(vdd)
+let opbad = 0
+let opbad = opbad + (abs(v(xdut.xcore.yr) - v(iref)) gt 0.02)
+let opbad = opbad + (abs(v(xdut.xcore.vb) - v(iref)) gt 0.03)
+let opbad = opbad + (abs(v(xdut.x1) - v(xdut.va)) gt 0.03)
+let opbad = opbad + (abs(v(xdut.x2) - v(xdut.va)) gt 0.03)
+let opbad = opbad + (abs(v(outp) - v(vmid)) gt 0.03)
+let opbad = opbad + (abs(v(outn) - v(vmid)) gt 0.03)
+let opbad = opbad + (v(xdut.cmc) lt 0.02) + (v(xdut.cmc) gt opvdd - 0.02)
+let opbad = opbad + (v(xdut.xb) lt 0.01) + (v(xdut.xb) gt opvdd - 0.01)
+let opbad = opbad + (v(vmid) lt 0.1*opvdd) + (v(vmid) gt 0.9*opvdd)
+set opok = 0
+if opbad = 0
+  set opok = 1
+end
+echo "operating point: vn $&v(iref) vb $&v(xdut.xcore.vb) yr $&v(xdut.xcore.yr) va $&v(xdut.va) x1 $&v(xdut.x1) x2 $&v(xdut.x2) xb $&v(xdut.xb) cmc $&v(xdut.cmc) vmid $&v(vmid) outp $&v(outp) outn $&v(outn)"
+echo "operating point in regulation: $opok"

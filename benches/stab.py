@@ -1,0 +1,205 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# stab.py : loop gains of the channel by double injection
+# ----------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError                            # noqa: E402
+from measure.loopgain import loop, peak_db, phase_margin    # noqa: E402
+
+# ----------------------------------------------------------------------
+# Breaks
+# ----------------------------------------------------------------------
+
+# loop: (instance whose net is split, net, loaded-side net, side-2 net,
+#        side-2 sign, figure)
+BREAKS = {
+    "diff":    ("xcore",   "X1",  "X1C",  "X2", -1, "pm_diff_deg"),
+    "cm":      ("xcore",   "X1",  "X1C",  "X2", +1, "cm_loop_peak_db"),
+    "cmfb":    ("xstage2", "CMC", "CMCL", None, 0,  "pm_cmfb_deg"),
+    "outer":   ("xcore",   "XB",  "XBL",  None, 0,  "pm_outer_cm_deg"),
+    "replica": ("xcore",   "VB",  "VBR",  None, 0,  "pm_replica_deg"),
+    "servo":   ("xcore",   "SB",  "SBR",  None, 0,  "pm_servo_deg"),
+}
+
+SWEEP = "dec 20 1m 1meg"
+
+# ----------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------
+
+
+def block(text, name):
+    match = re.search(rf"^\.subckt {name}\b.*?^\.ends\b[^\n]*\n", text, re.M | re.S | re.I)
+    if not match:
+        raise MeasureError(f"no .subckt {name} in the netlist")
+    return match.group(0)
+
+
+def open_core(core):
+    """The core with the replica gate (VBR) and the servo's pseudo-R end (SBR)
+    split from the nets that drive them."""
+    lines = core.splitlines()
+    header = lines[0].split()
+    header[1] = "core_open"
+    lines[0] = " ".join(header + ["VB", "VBR", "SB", "SBR"])
+    found = set()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].upper() == "XMNR" and fields[2] == "VB":
+            fields[2] = "VBR"
+            found.add("VBR")
+        elif fields[0].upper() == "XMRS2":
+            fields[1:5] = ["SBR" if net == "SB" else net for net in fields[1:5]]
+            found.add("SBR")
+        lines[index] = " ".join(fields)
+    if found != {"VBR", "SBR"}:
+        raise MeasureError("core has no XMNR gate on VB or no XMRS2 on SB")
+    return "\n".join(lines) + "\n"
+
+
+def open_channel(top):
+    """The channel with every break split and a probe in each."""
+    body = []
+    for line in block(top, "arlume").splitlines()[1:-1]:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        name = fields[0].lower()
+        nets = fields[1:-1]
+        cell = fields[-1]
+        for loop_name, (instance, net, loaded, side2, sign, _) in BREAKS.items():
+            if name != instance or loop_name in ("cm", "replica", "servo"):
+                continue
+            nets = [loaded if n == net else n for n in nets]
+            if side2:
+                nets = [side2 + "C" if n == side2 else n for n in nets]
+        if name == "xcore":
+            cell = "core_open"
+            nets += ["VB", "VBR", "SB", "SBR"]
+        body.append(" ".join([fields[0]] + nets + [cell]))
+
+    probes = [
+        "vx1  X1C  X1  dc 0 ac {va_x}",
+        "vx2  X2C  X2  dc 0 ac {va_x*sx}",
+        "ix1  0    X1  dc 0 ac {ib_x}",
+        "ix2  0    X2  dc 0 ac {ib_x*sx}",
+        "vcmfb CMCL CMC dc 0 ac {va_cmfb}",
+        "icmfb 0    CMC dc 0 ac {ib_cmfb}",
+        "vouter XBL XB dc 0 ac {va_outer}",
+        "iouter 0   XB dc 0 ac {ib_outer}",
+        "vreplica VBR VB dc 0 ac {va_replica}",
+        "ireplica 0   VB dc 0 ac {ib_replica}",
+        "vservo SBR SB dc 0 ac {va_servo}",
+        "iservo 0   SB dc 0 ac {ib_servo}",
+    ]
+    header = block(top, "arlume").splitlines()[0].replace(" arlume ", " arlume_open ", 1)
+    return "\n".join([header] + body + probes + [".ends"]) + "\n"
+
+
+# ----------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------
+
+PROBE = {"diff": "x", "cm": "x", "cmfb": "cmfb", "outer": "outer",
+         "replica": "replica", "servo": "servo"}
+LOADED = {"diff": "x1c", "cm": "x1c", "cmfb": "cmcl", "outer": "xbl",
+          "replica": "vbr", "servo": "sbr"}
+SOURCE = {"diff": "vx1", "cm": "vx1", "cmfb": "vcmfb", "outer": "vouter",
+          "replica": "vreplica", "servo": "vservo"}
+
+
+def deck(header, cells, gain):
+    zero = " ".join(f"va_{p}=0 ib_{p}=0" for p in sorted(set(PROBE.values())))
+    text = [
+        "* stab : loop gains by double injection",
+        f".include {header}",
+        f".param gain={gain} electrode_noise=1 sx=-1 {zero}",
+        cells,
+        (ROOT / "benches" / "fixture.inc").read_text().replace(" arlume\n", " arlume_open\n"),
+        "vdd  vdd 0 {vdd}",
+        "vsp  sp body 0",
+        "vsn  sn body 0",
+        ".control",
+        "op",
+        # VB is a net of the open channel, no longer inside the core
+        (ROOT / "benches" / "opcheck.inc").read_text().replace("xdut.xcore.vb", "xdut.vb"),
+        "if $opok = 0",
+        "  quit 1",
+        "end",
+    ]
+    for name in BREAKS:
+        probe = PROBE[name]
+        sign = BREAKS[name][4] or -1
+        for run, source in (("v", "va"), ("i", "ib")):
+            text += [
+                f"alterparam sx={sign}",
+                f"alterparam {source}_{probe}=1",
+                "reset",
+                f"ac {SWEEP}",
+                f"let vload = v(xdut.{LOADED[name]})",
+                f"let iprobe = -i(v.xdut.{SOURCE[name]})",
+                f"write stab_{name}_{run}.raw vload iprobe",
+                f"alterparam {source}_{probe}=0",
+            ]
+    text += [".endc", ".end"]
+    return "\n".join(text) + "\n"
+
+
+# ----------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        gain = float(os.environ.get("SIGNOFF_GAIN", "0"))
+    except (KeyError, ValueError, OSError) as error:
+        print(f"stab: {error}", file=sys.stderr)
+        return 1
+
+    try:
+        cells = netlist + open_core(block(netlist, "core")) + \
+            open_channel((ROOT / "spice" / "arlume.spice").read_text())
+        (folder / "stab.sp").write_text(deck(header, cells, gain))
+        result = subprocess.run(["ngspice", "-b", "stab.sp"], cwd=folder,
+                                capture_output=True, text=True)
+        (folder / "stab.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or "rror" in result.stdout + result.stderr:
+            raise MeasureError("ngspice failed or the operating point is out of "
+                               "regulation, see stab.log")
+
+        figures = {}
+        for name, (*_, figure) in BREAKS.items():
+            frequency, ratio = loop(folder / f"stab_{name}_v.raw",
+                                    folder / f"stab_{name}_i.raw", "v(vload)", "i(iprobe)")
+            try:
+                figures[figure] = peak_db(ratio) if name == "cm" else \
+                    phase_margin(frequency, ratio)
+            except MeasureError as error:
+                print(f"stab: {figure}: {error}", file=sys.stderr)
+                figures[figure] = None
+    except MeasureError as error:
+        print(f"stab: {error}", file=sys.stderr)
+        return 1
+
+    for figure, value in figures.items():
+        if value is not None:
+            print(f"{figure} = {value:.4g}")
+    return 0 if all(value is not None for value in figures.values()) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

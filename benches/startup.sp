@@ -1,0 +1,69 @@
+* startup : bias and common-mode nodes after a 1 ms supply ramp
+.include spice/arlume.spice
+.include benches/fixture.inc
+.param gain=0
+.param ramp=1
+
+* 1 ms ramp in series with 20 mV square ripple at 1 kHz
+vramp vdd  vrip pwl(0 {(1-ramp)*vdd} 1m {vdd})
+vrip  vrip 0    pulse({-0.01*ramp} {0.01*ramp} 0.5m 1u 1u 499u 1m)
+
+* electrodes at rest
+vsp  sp body 0
+vsn  sn body 0
+
+.options method=gear
+
+.control
+* targets at the full supply, ramp source at its final value
+alterparam ramp=0
+reset
+op
+.include benches/opcheck.inc
+* nodes judged, with the common modes of X and of the outputs
+let vmid = v(vmid)
+let vn   = v(iref)
+let vb   = v(xdut.xcore.vb)
+let yr   = v(xdut.xcore.yr)
+let va   = v(xdut.va)
+let xcm  = (v(xdut.x1) + v(xdut.x2))/2
+let xb   = v(xdut.xb)
+let cmc  = v(xdut.cmc)
+let ocm  = (v(outp) + v(outn))/2
+let b1   = v(xdut.xcore.b1)
+let b2   = v(xdut.xcore.b2)
+set opplot = $curplot
+setplot new
+let vmid = {$opplot}.vmid
+let vn = {$opplot}.vn
+let vb = {$opplot}.vb
+let yr = {$opplot}.yr
+let va = {$opplot}.va
+let xcm = {$opplot}.xcm
+let xb = {$opplot}.xb
+let cmc = {$opplot}.cmc
+let ocm = {$opplot}.ocm
+let b1 = {$opplot}.b1
+let b2 = {$opplot}.b2
+if $opok = 1
+  write startup_op.raw vmid vn vb yr va xcm xb cmc ocm b1 b2
+end
+
+alterparam ramp=1
+reset
+save v(vmid) v(iref) v(xdut.xcore.vb) v(xdut.xcore.yr) v(xdut.va) v(xdut.x1) v(xdut.x2) v(xdut.xb) v(xdut.cmc) v(outp) v(outn) v(xdut.xcore.b1) v(xdut.xcore.b2)
+tran 20u 100m
+let vmid = v(vmid)
+let vn   = v(iref)
+let vb   = v(xdut.xcore.vb)
+let yr   = v(xdut.xcore.yr)
+let va   = v(xdut.va)
+let xcm  = (v(xdut.x1) + v(xdut.x2))/2
+let xb   = v(xdut.xb)
+let cmc  = v(xdut.cmc)
+let ocm  = (v(outp) + v(outn))/2
+let b1   = v(xdut.xcore.b1)
+let b2   = v(xdut.xcore.b2)
+write startup.raw vmid vn vb yr va xcm xb cmc ocm b1 b2
+.endc
+.end

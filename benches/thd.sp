@@ -1,0 +1,26 @@
+* thd : distortion for a 5 mVpk 10 Hz input, with rail ripple
+.include spice/arlume.spice
+.include benches/fixture.inc
+.param gain=1
+
+* supply with 20 mV square ripple at 1 kHz
+vdd  vdd 0 pulse({vdd-0.01} {vdd+0.01} 0.5m 1u 1u 499u 1m)
+
+* 5 mVpk differential at 10 Hz
+vsp  sp body sin(0  2.5m 10)
+vsn  sn body sin(0 -2.5m 10)
+
+.options method=gear
+
+.control
+op
+.include benches/opcheck.inc
+
+* one settling period, then the two that the post script reads
+save v(outp) v(outn)
+tran 20u 0.3 0 100u
+if $opok = 1
+  write thd.raw v(outp) v(outn)
+end
+.endc
+.end

@@ -1,0 +1,93 @@
+# ============================================================================
+# startup.py  Start-up time against the operating point
+# ============================================================================
+
+import argparse
+import re
+import sys
+
+import numpy as np
+
+from measure import MeasureError, run
+from measure.rawfile import load, read
+
+POINTS_PER_WINDOW = 50
+
+# ngspice writes a vector copied into a new plot as v(name), so names are
+# matched without that wrapper.
+WRAPPER = re.compile(r"^v\((.*)\)$")
+
+
+def bare(name):
+    return WRAPPER.sub(r"\1", name)
+
+
+def operating_point(path):
+    plots = read(path)
+    if len(plots) != 1:
+        raise MeasureError(f"{path}: expected one operating-point plot, found {len(plots)}")
+    plot = plots[0]
+    values = {}
+    for name in plot.names:
+        vector = plot.vector(name)
+        if len(vector) != 1:
+            raise MeasureError(f"{path}: {name} holds {len(vector)} points, not one")
+        values[bare(name)] = float(vector[0].real)
+    return values
+
+
+def window_mean(time, signal, window):
+    """Mean over the window ending at each point of a uniform grid."""
+    step = window / POINTS_PER_WINDOW
+    grid = np.arange(time[0], time[-1] + step / 2, step)
+    samples = np.interp(grid, time, signal)
+    total = np.concatenate(([0.0], np.cumsum(samples)))
+    mean = np.empty(len(grid))
+    for index in range(len(grid)):
+        first = max(0, index + 1 - POINTS_PER_WINDOW)
+        mean[index] = (total[index + 1] - total[first]) / (index + 1 - first)
+    return grid, mean
+
+
+def settling(op_path, tran_path, window, tolerance):
+    targets = operating_point(op_path)
+    plot = load(tran_path, "time")
+    time = plot.vector("time").real
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError(f"{tran_path}: time is not increasing")
+    if time[-1] - time[0] < 2 * window:
+        raise MeasureError(f"{tran_path}: record is shorter than two windows")
+
+    signals = {bare(name): name for name in plot.names[1:]}
+    settled_at = time[0]
+    for name, target in targets.items():
+        if name not in signals:
+            raise MeasureError(f"{tran_path}: no vector {name}")
+        grid, mean = window_mean(time, plot.vector(signals[name]).real, window)
+        outside = np.flatnonzero(np.abs(mean - target) > tolerance)
+        if outside.size and outside[-1] == len(grid) - 1:
+            raise MeasureError(f"{name} ends {1e3 * (mean[-1] - target):+.1f} mV "
+                               "from its operating point")
+        if outside.size:
+            settled_at = max(settled_at, grid[outside[-1] + 1])
+    return {"startup_ms": 1e3 * settled_at}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="measure.startup",
+        description="Time after which every node of the operating-point file stays "
+                    "within a tolerance of its operating point in a transient.")
+    parser.add_argument("oprawfile", metavar="OPRAWFILE")
+    parser.add_argument("tranrawfile", metavar="TRANRAWFILE")
+    parser.add_argument("--window", metavar="SECONDS", type=float, default=1e-3,
+                        help="averaging window, one ripple period (default 1 ms)")
+    parser.add_argument("--tolerance", metavar="VOLTS", type=float, default=5e-3,
+                        help="band around each operating point (default 5 mV)")
+    args = parser.parse_args(argv)
+    return run(parser.prog, lambda: settling(args.oprawfile, args.tranrawfile,
+                                             args.window, args.tolerance))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
