@@ -2,4 +2,93 @@
 # Makefile : Arlume ECG input channel
 # ----------------------------------------------------------------------
 
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/arlume.toml
+
+GAIN    ?= hi
+CORNER  ?= tt
+VDD     ?=
+T       ?=
+SAMPLES ?= 100
+
 include mk/netlist.mk
+
+# ----------------------------------------------------------------------
+# Bench conditions
+# ----------------------------------------------------------------------
+
+gain_hi := 1
+gain_lo := 0
+GAIN_VALUE = $(or $(gain_$(GAIN)),$(error GAIN must be hi or lo))
+AT = gain=$(GAIN_VALUE)$(if $(VDD),$(comma)vdd=$(VDD))$(if $(T),$(comma)temp=$(T))
+comma := ,
+
+SIM = $(SIGNOFF) sim $(CONFIG)
+RUNS = build/signoff/arlume.sim.$(1)/spec/$(1)
+
+.PHONY: all channel stab noise psrr mc gmin test core lvs pex longrun clean
+
+all: netlists
+
+# ----------------------------------------------------------------------
+# Simulations of the whole channel
+# ----------------------------------------------------------------------
+
+channel: netlists
+	$(SIM) channel --corner $(CORNER) --at $(AT)
+
+stab: netlists
+	$(SIM) stab --corner $(CORNER) --at $(AT)
+	$(SIM) startup --corner $(CORNER) --at $(AT)
+	@for run in $(call RUNS,startup)/*/; do \
+	  echo "start-up, $$run (mV from the operating point, 1 ms means)"; \
+	  $(PYTHON) -m measure.startup --table $$run/startup_op.raw $$run/startup.raw; \
+	done
+
+noise: netlists
+	$(SIM) noise --corner $(CORNER) --at $(AT)
+
+psrr: netlists
+	$(SIM) psrr --corner $(CORNER) --at $(AT) --samples 20
+
+mc: netlists
+	$(SIM) psrr --corner tt --at $(AT) --samples $(SAMPLES)
+
+gmin: netlists
+	for corner in tt ss ff; do $(SIM) gmin --corner $$corner --at $(AT) || exit 1; done
+
+# ----------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------
+
+test: netlists check-schematics
+	$(PYTHON) -m pytest -q tests tools
+	@status=0; \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; \
+	  code=$$?; cat build/$$(basename $$config .toml).signoff.log; \
+	  verdict=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
+	  case "$$verdict" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	    *) echo "test: $$config ended with '$$verdict' (exit $$code)" >&2; status=1 ;; \
+	  esac; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+# ----------------------------------------------------------------------
+# Parts not built yet
+# ----------------------------------------------------------------------
+
+core lvs pex:
+	@echo "make $@: the core is not drawn yet, so there is no layout to build, compare or extract" >&2
+	@exit 1
+
+longrun:
+	@echo "make longrun: the Verilog-A model and its 4 s ripple record are not built yet" >&2
+	@exit 1
+
+clean:
+	rm -rf build

@@ -17,7 +17,7 @@ if $opok = 1
   echo "body_mv = $&body_mv"
 end
 
-ac dec 40 0.01 100k
+ac dec 40 1m 100k
 if $opok = 1
   write channel.raw v(inp) v(inn) v(outp) v(outn)
 end

@@ -22,28 +22,29 @@ op
 set nominal = "$&v(nom)"
 save v(inp) v(inn) v(outp) v(outn)
 
-tran 20u 0.2
-linearize
-let vin  = v(inp) - v(inn)
-let vout = v(outp) - v(outn)
-let phase = 2*pi*10*time
-let n = length(time)
-let first = floor(n/2)
-let last = n - 2
-let sn = sin(phase)
-let cs = cos(phase)
-let win = vin[first,last]
-let wout = vout[first,last]
-let wsn = sn[first,last]
-let wcs = cs[first,last]
-let ains = 2*mean(win*wsn)
-let ainc = 2*mean(win*wcs)
-let aouts = 2*mean(wout*wsn)
-let aoutc = 2*mean(wout*wcs)
-let gain_db = db(sqrt(aouts^2 + aoutc^2) / sqrt(ains^2 + ainc^2))
-let gain_err_db = abs(gain_db - $nominal)
-echo "gain_measured_db = $&gain_db"
+* transient only from an operating point in regulation
 if $opok = 1
+  tran 20u 0.2
+  linearize
+  let vin  = v(inp) - v(inn)
+  let vout = v(outp) - v(outn)
+  let phase = 2*pi*10*time
+  let n = length(time)
+  let first = floor(n/2)
+  let last = n - 2
+  let sn = sin(phase)
+  let cs = cos(phase)
+  let win = vin[first,last]
+  let wout = vout[first,last]
+  let wsn = sn[first,last]
+  let wcs = cs[first,last]
+  let ains = 2*mean(win*wsn)
+  let ainc = 2*mean(win*wcs)
+  let aouts = 2*mean(wout*wsn)
+  let aoutc = 2*mean(wout*wcs)
+  let gain_db = db(sqrt(aouts^2 + aoutc^2) / sqrt(ains^2 + ainc^2))
+  let gain_err_db = abs(gain_db - $nominal)
+  echo "gain_measured_db = $&gain_db"
   echo "gain_err_db = $&gain_err_db"
 end
 .endc

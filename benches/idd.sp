@@ -17,12 +17,13 @@ op
 .include benches/opcheck.inc
 save i(vdd)
 
-* The ripple's charging spikes cancel over whole periods, so the mean is
-* taken over ten of them after two settling periods.
-tran 2u 12m
-meas tran idd_avg avg i(vdd) from=2m to=12m
-let idd_na = -1e9*idd_avg
+* The transient is run only from an operating point in regulation. The
+* ripple's charging spikes cancel over whole periods, so the mean is taken
+* over ten of them after two settling periods.
 if $opok = 1
+  tran 2u 12m
+  meas tran idd_avg avg i(vdd) from=2m to=12m
+  let idd_na = -1e9*idd_avg
   echo "idd_na = $&idd_na"
 end
 .endc

@@ -16,10 +16,11 @@ vsn  sn body sin(0 -2.5m 10)
 op
 .include benches/opcheck.inc
 
-* one settling period, then the two that the post script reads
+* One settling period, then the two that the post script reads. The
+* transient is run only from an operating point in regulation.
 save v(outp) v(outn)
-tran 20u 0.3 0 100u
 if $opok = 1
+  tran 20u 0.3 0 100u
   write thd.raw v(outp) v(outn)
 end
 .endc

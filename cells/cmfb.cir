@@ -13,14 +13,14 @@ XMRC2B RC2 CM CM CM sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRC1B
 
 * CMFB amplifier
 XMCF1 PC CM VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=3 ; 1.5 nA at CM = VMID
-XMCF2 PC PC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=2.8 nf=1 mult=3 ; mirror diode
-XMCF3 CMC PC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=2.8 nf=1 mult=3 ; mirror output
+XMCF2 PC PC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=3 ; mirror diode
+XMCF3 CMC PC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=3 ; mirror output
 XMCF4 CMC VMID VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=3 ; reference side, matches MCF1
-XMCF5 CMC CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=2.8 nf=1 ; class-A load, MPR copy at 0.5 nA puts CMC at VA
+XMCF5 CMC CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 ; class-A load, MPR copy at 0.5 nA puts CMC at VA
 XMCF6 CMC VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ; 0.5 nA standing current
 
 * outer common-mode amplifier
-XMOA1 XB CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=2.8 nf=1 mult=2 ; MP3 copy at 1 nA
+XMOA1 XB CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=2 ; MP3 copy at 1 nA
 XMOA2 XB VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=2 ; MND copy at 1 nA
 XCXB XB VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=2 ; dominant pole of the outer loop
 

@@ -7,8 +7,8 @@
 XMND IREF VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=10 ; 10 units at 0.5 nA, IREF sink
 
 * input pair
-XMP1 Y1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=2.8 nf=1 mult=25 ; 25 units, 12.5 nA, WL 210 um2
-XMP2 Y2 X2 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=2.8 nf=1 mult=25 ; matches MP1
+XMP1 Y1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=25 ; 25 units, 12.5 nA, WL 210 um2
+XMP2 Y2 X2 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=25 ; matches MP1
 XMN1 Y1 VB VSS B1 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=25 ; 25 units, N1 = 2.5, WL 200 um2
 XMN2 Y2 VB VSS B2 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=25 ; matches MN1
 XCB1 X1 B1 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=5 ; body coupling, 5 units against about 0.4 pF of well
@@ -23,21 +23,17 @@ XMRB2A RB2 B2 B2 B2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRB1A
 XMRB2B RB2 VSS VSS VSS sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRB1B
 
 * input bias pseudo-resistors
-XMRX1A RX1 X1 X1 X1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; two LVT pairs, 1.5 TOhm typical
-XMRX1B RX1 QX1 QX1 QX1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; wells on their sources
-XMRX1C RY1 QX1 QX1 QX1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; second pair
-XMRX1D RY1 XB XB XB sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; second pair
+XMRX1A RX1 X1 X1 X1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; one LVT pair, well on its source, a twentieth of RFB
+XMRX1B RX1 XB XB XB sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; second half of the pair
 XMRX2A RX2 X2 X2 X2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1A
-XMRX2B RX2 QX2 QX2 QX2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1B
-XMRX2C RY2 QX2 QX2 QX2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1C
-XMRX2D RY2 XB XB XB sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1D
+XMRX2B RX2 XB XB XB sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1B
 
 * common-mode sense
 XCS1 X1 VA sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=6 ; k = 2 CS / (2 CS + S load) >= 0.95
 XCS2 X2 VA sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=6 ; matches CS1
 
 * replica half-stage
-XMPR YR VA VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=2.8 nf=1 mult=10 ; MP1 / 2.5
+XMPR YR VA VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=10 ; MP1 / 2.5
 XMNR YR VB VSS BR sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=10 ; MN1 / 2.5
 XCBR VA BR sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=2 ; CB1 / 2.5
 XDWR BR VSS sky130_fd_pr__diode_pw2nd_05v5 area=110 perim=44 ; p-well to deep n-well, well of MNR
@@ -47,15 +43,15 @@ XMRBRB RBR VSS VSS VSS sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRB1B
 * replica error amplifier
 XMEA1 VB VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=3 ; 1.5 nA reference side
 XMEA2 PG YR VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=3 ; senses YR against VN
-XMEA3 PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=2.8 nf=1 mult=3 ; mirror diode
-XMEA4 VB PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=2.8 nf=1 mult=3 ; mirror output
+XMEA3 PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=3 ; mirror diode
+XMEA4 VB PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=3 ; mirror output
 XCVB VB VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=2 ; dominant pole of the replica loop
 
 * S servo
 XMSV1 SB VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ; 0.5 nA reference side
 XMSV2 PS VB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ; senses VB against VN
-XMSV3 PS PS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=2.8 nf=1 ; mirror diode
-XMSV4 SB PS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=2.8 nf=1 ; mirror output
+XMSV3 PS PS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 ; mirror diode
+XMSV4 SB PS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 ; mirror output
 XMRS1 RS VA VA VA sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; S pseudo-resistor, as MRX1A
 XMRS2 RS SB SB SB sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; second half of the pair
 

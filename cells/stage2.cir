@@ -8,12 +8,12 @@ XMN3 OUTP Y1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=15 ; 15 units
 XMN4 OUTN Y2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=15 ; matches MN3
 
 * loads
-XMP3 OUTP CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=2.8 nf=1 mult=15 ; 1.5 times MPR
-XMP4 OUTN CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=2.8 nf=1 mult=15 ; matches MP3
+XMP3 OUTP CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=15 ; 1.5 times MPR
+XMP4 OUTN CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=15 ; matches MP3
 
 * Miller compensation
-XCC1 OUTP CZ1 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=9 ; 4.5 pF, GBW about 12 kHz
-XCC2 OUTN CZ2 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=9 ; matches CC1
+XCC1 OUTP CZ1 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=7 ; 3.5 pF, fH about 190 Hz in the 32 dB range
+XCC2 OUTN CZ2 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=7 ; matches CC1
 XMZ1 CZ1 VDD Y1 VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ; nulling resistor, about 1/gm of MN3 in triode
 XMZ2 CZ2 VDD Y2 VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ; matches MZ1
 

@@ -25,25 +25,27 @@ def return_ratio(v_volt, i_volt, v_curr, i_curr):
 
 
 def phase_margin(frequency, ratio):
-    """Phase margin in degrees at the first unity crossing from above."""
+    """Smallest phase margin in degrees over every unity crossing.
+
+    Nested loops give band-pass return ratios with a rising crossing as well
+    as a falling one, and both count."""
     check_sweep(frequency)
-    magnitude = np.abs(ratio)
-    if magnitude[0] <= 1:
-        raise MeasureError(f"loop gain is {magnitude[0]:.3g} at {frequency[0]:g} Hz, "
-                           "under one at the start of the sweep")
-    below = np.flatnonzero(magnitude <= 1)
-    if below.size == 0:
-        raise MeasureError("loop gain never falls to one in the sweep")
-    high = below[0]
-    low = high - 1
+    level = np.log(np.abs(ratio))
+    if np.any(~np.isfinite(level)):
+        raise MeasureError("loop gain is zero or not finite in the sweep")
+    crossings = np.flatnonzero(np.sign(level[:-1]) != np.sign(level[1:]))
+    if crossings.size == 0:
+        raise MeasureError("loop gain never crosses one in the sweep")
 
-    # Phase continuous from the first point, which lies in (-180, 180]
-    phase = np.degrees(np.unwrap(np.angle(ratio)))
-    phase -= 360 * np.round(phase[0] / 360)
-
-    share = np.log(magnitude[low]) / (np.log(magnitude[low]) - np.log(magnitude[high]))
-    crossing = phase[low] + share * (phase[high] - phase[low])
-    return 180 + crossing
+    margins = []
+    for low in crossings:
+        high = low + 1
+        share = level[low] / (level[low] - level[high])
+        step = np.angle(ratio[high] / ratio[low])
+        phase = np.angle(ratio[low]) + share * step
+        phase = np.degrees(np.angle(np.exp(1j * phase)))
+        margins.append(180 - abs(phase))
+    return min(margins)
 
 
 def peak_db(ratio):

@@ -73,6 +73,27 @@ def settling(op_path, tran_path, window, tolerance):
     return {"startup_ms": 1e3 * settled_at}
 
 
+TABLE_TIMES = (1e-3, 2e-3, 5e-3, 10e-3, 20e-3, 50e-3)
+
+
+def table(op_path, tran_path, window):
+    """Offsets from the operating point in mV, window means, for reading."""
+    targets = operating_point(op_path)
+    plot = load(tran_path, "time")
+    time = plot.vector("time").real
+    signals = {bare(name): name for name in plot.names[1:]}
+    times = [moment for moment in TABLE_TIMES if moment < time[-1]] + [time[-1]]
+    lines = ["node     op (V) " + "".join(f"{1e3 * moment:>9.1f}" for moment in times) + "  ms"]
+    for name, target in targets.items():
+        if name not in signals:
+            raise MeasureError(f"{tran_path}: no vector {name}")
+        grid, mean = window_mean(time, plot.vector(signals[name]).real, window)
+        picks = [mean[min(len(grid) - 1, np.searchsorted(grid, moment))] for moment in times]
+        lines.append(f"{name:8s} {target:7.4f} "
+                     + "".join(f"{1e3 * (value - target):+9.1f}" for value in picks))
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="measure.startup",
@@ -84,7 +105,16 @@ def main(argv=None):
                         help="averaging window, one ripple period (default 1 ms)")
     parser.add_argument("--tolerance", metavar="VOLTS", type=float, default=5e-3,
                         help="band around each operating point (default 5 mV)")
+    parser.add_argument("--table", action="store_true",
+                        help="print each node's offset over time instead of the figure")
     args = parser.parse_args(argv)
+    if args.table:
+        try:
+            print("\n".join(table(args.oprawfile, args.tranrawfile, args.window)))
+        except (MeasureError, OSError) as error:
+            print(f"{parser.prog}: {error}", file=sys.stderr)
+            return 1
+        return 0
     return run(parser.prog, lambda: settling(args.oprawfile, args.tranrawfile,
                                              args.window, args.tolerance))
 
