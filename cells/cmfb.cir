@@ -24,6 +24,14 @@ XMOA1 XB CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=2 ; MP3 cop
 XMOA2 XB VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=2 ; MND copy at 1 nA
 XCXB XB VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=2 ; dominant pole of the outer loop
 
+* start-up timer
+XCST VDD ST sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=2 ; as in the core, about 7 ms
+XMST ST VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 nf=1 ; about 50 pA
+
+* start-up bypasses of the sense pseudo-resistors
+XMSC1 CM ST OUTP VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ; CM follows the outputs during start-up
+XMSC2 CM ST OUTN VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ; matches MSC1
+
 * wire loads
 CWCM CM VSS 20f ; wire load estimate
 CWCC CMC VSS 30f ; wire load estimate

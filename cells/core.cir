@@ -55,6 +55,15 @@ XMSV4 SB PS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 ; mirror output
 XMRS1 RS VA VA VA sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; S pseudo-resistor, as MRX1A
 XMRS2 RS SB SB SB sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; second half of the pair
 
+* start-up timer
+XCST VDD ST sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=2 ; ST follows the ramp, then falls in about 7 ms
+XMST ST VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 nf=1 ; about 50 pA, a tenth of an MND unit
+
+* start-up bypasses of RB and the S pseudo-resistor
+XMSX1 X1 ST XB VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ; lets the outer loop drive X during start-up
+XMSX2 X2 ST XB VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ; matches MSX1
+XMSS VA ST SB VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ; lets the servo drive S during start-up
+
 * wire loads
 CWX1 X1 VSS 40f ; wire load estimate
 CWX2 X2 VSS 40f ; wire load estimate
