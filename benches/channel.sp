@@ -1,11 +1,11 @@
 * channel : midband gain and -3 dB points of the whole channel
 .include spice/arlume.spice
 .include benches/fixture.inc
-.param gain=1
+.param gain=1 cm=0
 
 vdd  vdd 0 {vdd}
-vsp  sp body dc 0 ac  0.5
-vsn  sn body dc 0 ac -0.5
+vsp  sp body dc 0 ac {cm + 0.5*(1 - cm)}
+vsn  sn body dc 0 ac {cm - 0.5*(1 - cm)}
 
 .control
 op
@@ -20,6 +20,15 @@ end
 ac dec 40 1m 100k
 if $opok = 1
   write channel.raw v(inp) v(inn) v(outp) v(outn)
+end
+
+* share of X's common mode that reaches S, design review R8
+alterparam cm=1
+reset
+ac lin 1 10 10
+let sense_k = mag(v(xdut.va) / ((v(xdut.x1) + v(xdut.x2))/2))
+if $opok = 1
+  echo "sense_k = $&sense_k"
 end
 .endc
 .end

@@ -3,9 +3,12 @@
 * ----------------------------------------------------------------------
 
 * A failed .op falls back to a transient one and can leave a loop at a
-* rail, so every servo is checked and opok stays 0 unless all hold.
+* rail, so every servo is checked and opok stays 0 unless all hold. An .op
+* that gave no vectors at all fails the first line and leaves opseen at 0.
+let opseen = 0
+let opseen = 1 + 0*(v(vdd) + v(iref) + v(vmid) + v(outp) + v(outn) + v(xdut.x1) + v(xdut.x2) + v(xdut.va) + v(xdut.xb) + v(xdut.cmc) + v(xdut.xcore.vb) + v(xdut.xcore.yr))
 let opvdd = v(vdd)
-let opbad = 0
+let opbad = 1 - opseen
 let opbad = opbad + (abs(v(xdut.xcore.yr) - v(iref)) gt 0.02)
 let opbad = opbad + (abs(v(xdut.xcore.vb) - v(iref)) gt 0.03)
 let opbad = opbad + (abs(v(xdut.x1) - v(xdut.va)) gt 0.03)

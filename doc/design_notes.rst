@@ -1,0 +1,177 @@
+.. ----------------------------------------------------------------------
+.. design_notes.rst : design failures met, with cause and fix
+.. ----------------------------------------------------------------------
+
+==========================
+Arlume design notes
+==========================
+
+Each note records a failure met while the channel was designed, what caused
+it and what was done. Figures are from ngspice on the schematic netlists
+(xschem, kit models of ``libs.tech/combined``) unless a note says otherwise.
+Notes whose fix is still open name the row of ``signoff/pending`` that keeps
+them visible.
+
+1. Device multipliers
+=====================
+
+1.1 Fingers do not copy current
+-------------------------------
+
+The first cut drew current copies as one device with ``nf`` fingers. The
+kit's ngspice models pick their bin from the total width, so a finger does
+not carry the current of a one-finger unit. With ``L = 4`` and
+``Vgs = 0.25 V`` an ``nfet_01v8_lvt`` of ``W = 2`` carried 0.71 nA, while
+``W = 4, nf = 2`` carried 1.26 nA and ``W = 8, nf = 4`` 3.66 nA. The
+``pfet_01v8_lvt`` bins were worse (``W = 8.4, nf = 3`` carried 1.3 times one
+finger, not 3 times). The bin of ``W = 6, nf = 3`` also stopped the run with
+``Pclm = -0.635 is not positive``.
+
+Fix: every copy is a unit device with ``nf = 1`` and a multiplier. The kit's
+xschem symbol writes ``mult`` as ``m``, and ``m = 3`` gave exactly three times
+the unit current. Copies made with ``m`` share one mismatch draw, so the
+mismatch run over-states the spread of multi-unit devices.
+
+1.2 PMOS unit at the fast, hot corner
+-------------------------------------
+
+The PMOS unit was first ``W = 2.8, L = 3``. At ff, 70 C it carries its
+0.5 nA at ``Vsg = 8 mV``, so every diode-connected PMOS (the mirrors of the
+replica error amplifier, the S servo and the CMFB amplifier) sat in triode.
+The error amplifier's mirror gave 0.33 nA against 1.56 nA in its output
+device, and the replica output settled 62 mV below VN.
+
+Fix: the unit is ``W = 1.4, L = 6``, a quarter of the ``W/L`` at the same
+area. Its ``Vsg`` at 0.5 nA is about 0.06 V at ff, 70 C and 0.38 V at ss,
+0 C, which leaves about 0.07 V to either rail at the supply's ends.
+
+2. Second stage
+===============
+
+2.1 Nulling resistor of the Miller capacitors
+---------------------------------------------
+
+The nulling resistor was an ``nfet_01v8_lvt`` of ``W = 0.42, L = 2`` with
+its gate at VDD. Its source sits at stage 1's output (about 0.24 V), so it
+conducted in weak inversion at several GOhm and disconnected the Miller
+capacitors above a few tens of Hz. The 32 dB response dipped to 29.7 dB at
+100 Hz and rose again to 30.9 dB at 3 kHz, and the -3 dB point read 7.3 kHz.
+
+Fix: ``W = 4, L = 1``, near ``1/gm`` of MN3. The 32 dB range then reads
+158 Hz, with no shelf.
+
+2.2 Upper -3 dB point after the PMOS resize
+-------------------------------------------
+
+With the new PMOS unit the 32 dB upper -3 dB point fell to 146 Hz at tt.
+The Miller capacitors were cut from 9 to 7 units a side, which gives 188 Hz
+with 105 degrees of differential phase margin in the 20 dB range.
+
+3. Common-mode loops
+====================
+
+3.1 Regenerative path through RFB
+---------------------------------
+
+With RB of two LVT pairs and RFB of ten, the outer common-mode loop read
+positive feedback at DC (a return ratio of +70 dB at -169 degrees). The
+feedback resistors carry the output common mode back to X, and that path
+beat the outer loop's own gain. Forcing XB at its operating point showed
+the channel latching with both outputs at VSS.
+
+Fix: RB is one pair and RFB twenty pairs a side, so the regenerative share
+at DC is a twentieth. The outer loop then reads -4 degrees at DC. The
+differential DC noise gain is 21, so the input pair's offset appears 21
+times larger at the output.
+
+3.2 Phase margins of the nested loops
+-------------------------------------
+
+The common-mode feedback, outer, replica and servo loops are nested. Each
+loop's return ratio is small at DC, where another loop overrides it, and
+crosses unity twice. The stability bench therefore takes the smallest
+margin over every crossing. At tt in the 20 dB range the margins are 36
+degrees (common-mode feedback), 41 degrees (outer) and 28 degrees (replica),
+and the regenerative common-mode path peaks at +2.5 dB. A voltage step on
+VB moves the main pair's common mode, which returns to S through CS and
+cancels most of the replica loop's gain above the servo's crossover.
+Still open: ``arlume:spec:pm_cmfb``, ``pm_outer_cm``, ``pm_replica``.
+
+3.3 Narrower CMFB inputs
+------------------------
+
+The CMFB amplifier's inputs are NMOS devices with their gates at VMID, not
+at VN, so their current is not a copy of IREF. At ff and 27 C they carried
+12.8 nA a branch against 1.5 nA planned, and the supply current read 106 to
+110 nA against the limit of 100 nA. Inputs of a quarter width were tried.
+The CMFB loop then lost gain, the outer loop turned positive at DC, and the
+channel oscillated at 11 Hz at tt. The change was withdrawn. Still open:
+``arlume:spec:idd_hi``, ``arlume:spec:idd_lo``.
+
+3.4 Filtered CMFB reference
+---------------------------
+
+VMID is the reference electrode's return, so the input common mode reaches
+the CMFB reference through the electrode network (40 pF of CIN against
+VMID's source resistance of about 40 MOhm). A reference filtered through an
+LVT pair and 1 pF was tried. The operating point at tt in the 20 dB range
+then failed to converge, and the change was withdrawn.
+
+4. Start-up
+===========
+
+4.1 X and S reach their operating points through pseudo-resistors
+-----------------------------------------------------------------
+
+After a 1 ms ramp at tt, X's common mode was still 42 mV below VA, S was
+73 mV low and XB sat at VSS after 100 ms. An LVT pair with its gates on its
+sources carries at most the off current of one device, however large the
+drop across it, so the outer loop and the servo can push X and S only at
+millivolts a second.
+
+Fix: a start-up timer in the core and in the CMFB cell (a MIM capacitor
+from VDD and a 50 pA sink at VN) holds a node ST high for about 7 ms after
+the ramp. ST turns on NMOS switches across RB, the S pseudo-resistor and
+the sense pseudo-resistors. When ST has fallen to VSS each switch has its
+gate 0.07 V (ss) to 0.47 V (ff) below its channel, so its leakage is far
+under the pseudo-resistor current.
+
+With the switches X follows the outer loop within milliseconds, but the
+common-mode loops then enter a limit cycle: the output common mode swings
+between the rails at about 25 Hz and VMID moves by 40 mV. Still open:
+``arlume:spec:startup``.
+
+5. Corners
+==========
+
+5.1 Slow, cold corner
+---------------------
+
+At ss, 0 C, 0.45 V no operating point converges (gmin stepping, source
+stepping and the transient fallback all fail or end out of regulation). A
+40 ms transient from a supply ramp shows why: S wants about 0.07 V, X stays
+at 0.147 V with XB at 0 V and stage 1's outputs at VSS. RFB pulls X towards
+the output common mode and RB, being a pseudo-resistor, cannot carry more
+than its off current to oppose it. Still open for every row at ss.
+
+5.2 Lower -3 dB point at ff, 70 C
+---------------------------------
+
+An LVT PMOS pair of ``L = 20`` (the longest the kit's models accept) falls
+from 0.66 TOhm at tt to 3.9 GOhm at ff, 70 C. Twenty pairs and 0.5 pF give
+0.021 Hz at tt but 4.3 Hz at ff. About 125 pairs a side would meet 0.7 Hz.
+An NMOS pair in the substrate, with the body effect of its 0.24 to 0.47 V
+level, spreads only 2.5 times over the corners (10, 5 and 2 TOhm at ss, tt
+and ff) but leaks about 20 fA from each diffusion to the substrate. Still
+open: ``arlume:spec:fl_hi``, ``arlume:spec:fl_lo``.
+
+6. Simulation
+=============
+
+6.1 Pseudo-resistors and gmin
+-----------------------------
+
+Pseudo-resistors of standard or high threshold devices carry currents under
+ngspice's resolution and gave no convergent operating point. LVT pairs
+converge with gmin at 1e-16. Ten times lower gmin moves X by 25 nV, S by
+2 nV and the lower -3 dB point by 0.1% at tt (``make gmin``).

@@ -1,0 +1,152 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst : review findings and the runs that cover them
+.. ----------------------------------------------------------------------
+
+=======================
+Arlume design review
+=======================
+
+1. Scope
+========
+
+The plan of the channel was reviewed against the specification before any
+circuit work, and a second review of the plan added two cases on start-up
+and on the DC level of X. Each finding is listed below with its failing
+case, its severity, the fix taken or the reason it is still open, and the
+run that covers it. Runs are ``signoff sim signoff/arlume.toml BENCH``
+(or ``signoff run``) on the schematic netlists. A corner is written as
+process, temperature and supply (tt is 27 C, 0.5 V; ss is 0 C, 0.45 V;
+ff is 70 C, 0.55 V). "No value" means that the bench refused to print its
+figure because the operating point failed or was out of regulation.
+
+2. Findings of the first review
+===============================
+
+The table gives the first review's findings in its own numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run and result
+   * - R1
+     - Stage 1's output common mode tied to a PMOS gate voltage has no
+       headroom window over the corners.
+     - Fatal
+     - NMOS common-source second stage with PMOS loads on CMC; stage 1's
+       output common mode at VN. The PMOS unit was resized (design notes
+       1.2) so that VA stays about 0.07 V from either rail.
+     - ``channel`` and ``function``: tt met (31.90 dB, error 0.09 dB);
+       ff 31.19 dB, error 0.86 dB in the 32 dB range; ss no value.
+       Still open at ss.
+   * - R2
+     - The bank's transmission gate cannot be on at ss and off at ff.
+     - Fatal
+     - T-switch: series gate on the output-side plate and a shunt to VMID,
+       on in the 32 dB range.
+     - ``channel`` at ff, 32 dB range: 31.19 dB at 10 Hz (no 22 dB
+       reading). Fast-hot 0.45 V crossing not run yet.
+   * - R3
+     - The lower -3 dB budget contradicts its temperature factor.
+     - Serious
+     - Not yet fixed. RFB is twenty LVT pairs a side, 4.3 Hz at ff
+       (design notes 5.2).
+     - ``channel``: fl_hi 0.021 Hz tt, 4.3 Hz ff; ss no value. Listed as
+       ``arlume:spec:fl_hi`` and ``arlume:spec:fl_lo``.
+   * - R4
+     - X's common mode settles on the pseudo-resistor time constant.
+     - Serious
+     - Outer loop on XB, S servo, and start-up bypasses of RB and the S
+       pseudo-resistor (design notes 4.1). The loops then enter a limit
+       cycle.
+     - ``startup`` at tt: no value, the output common mode still swings
+       after 100 ms. Listed as ``arlume:spec:startup``.
+   * - R5
+     - ngspice's gmin swamps the pseudo-resistors.
+     - Serious
+     - ``gmin=1e-16`` in the [spice] options of every bench.
+     - ``make gmin`` (bench ``gmin``) at tt, 32 dB range: X moves 25 nV,
+       S 2 nV, the bodies under 1 nV, VB 1 nV, the lower -3 dB point 0.1%.
+       ss gives no value; ff not recorded yet.
+   * - R6
+     - An outer loop acting on the replica's target pushes mismatch into
+       the replica.
+     - Serious
+     - The replica output is held at VN by the error amplifier and its
+       current at IREF by the S servo. The outer loop moves X only.
+     - ``psrr`` with 20 samples at tt prints YR, VB and CMC a sample:
+       worst PSRR 53.1 dB, met.
+   * - R7
+     - Supply current at ff 27 C loses its margin.
+     - Serious
+     - VMID at 0.4 nA typical. Not yet fixed: the CMFB amplifier's inputs
+       at VMID draw 12.8 nA a branch at ff (design notes 3.3).
+     - ``idd``: 55.1 and 54.2 nA at tt; 105.9 nA at ff in the 32 dB
+       range. Listed as ``arlume:spec:idd_hi`` and ``idd_lo``.
+   * - R8
+     - The CM sense divider under-corrects, and the regenerative CM path
+       was credited to S.
+     - Minor
+     - Sense capacitors of 6 units a side against S's load (k about 0.97).
+       The stability bench prints the regenerative path's peak.
+     - ``stab`` at tt: peak +2.5 dB, so the path is not yet held under
+       0 dB. ``function`` runs with ripple: tt met.
+   * - R9
+     - Gm and fH were 25% optimistic.
+     - Minor
+     - Miller capacitors of 7 units a side (3.5 pF) after the PMOS resize.
+     - ``channel``: fh_hi 188 Hz tt, 240 Hz ff; ss no value.
+   * - R10
+     - Amplifier inputs and CMC need near-rail range.
+     - Minor
+     - Not yet fixed. The error amplifier, servo and CMFB amplifier are
+       gate-driven NMOS pairs with PMOS mirrors.
+     - ``stab`` at ss: no value. Listed under the stability rows.
+   * - R11
+     - The NMOS bodies drift with leakage.
+     - Serious
+     - Deep n-wells at VSS (pw2nd diodes in the schematic) and body
+       pseudo-resistors of LVT pairs.
+     - ``channel`` prints body_mv: 6 nV at tt, 0.7 uV at ff.
+
+3. Cases of the second review
+=============================
+
+The table gives the two cases of the second review, numbered C1 and C2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run and result
+   * - C1
+     - At ss, 0 C, 0.45 V X cannot reach VA through RB within the
+       start-up limit, and a test against the final value would read a
+       stuck node as settled.
+     - Serious
+     - The start-up bench judges every node against the ``.op`` voltages
+       of the same corner, averaged over one ripple period, and gives no
+       value when a node ends outside 5 mV. Start-up bypasses across RB,
+       the S pseudo-resistor and the sense pseudo-resistors (design notes
+       4.1).
+     - ``startup``: held at tt before the bypasses (X 42 mV low, XB at
+       VSS after 100 ms). With them X moves within milliseconds, but a
+       common-mode limit cycle follows: no value at tt, ss and ff. Listed
+       as ``arlume:spec:startup``.
+   * - C2
+     - RFB pulls X towards the output common mode, and XB has no
+       headroom to oppose it.
+     - Serious
+     - RB of one pair against RFB of twenty, so the DC share is a
+       twentieth. At ff, 70 C X now sits 0.3 mV from VA with XB 7 mV above
+       X. At ss RB saturates at its off current (design notes 5.1).
+     - Operating point at ff: met. Transient at ss: X 34 mV above VA with
+       XB at 0 V. Listed under every ss row.
