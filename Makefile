@@ -56,7 +56,9 @@ mc: netlists
 	$(SIM) psrr --corner tt --at $(AT) --samples $(SAMPLES)
 
 gmin: netlists
-	for corner in tt ss ff; do $(SIM) gmin --corner $$corner --at $(AT) || exit 1; done
+	@status=0; for corner in tt ss ff; do \
+	  $(SIM) gmin --corner $$corner --at $(AT) || status=1; \
+	done; exit $$status
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,122 @@
+# Arlume ECG input channel
+
+Arlume is the ECG input channel of a wearable patch SoC in SKY130. It is a
+capacitively coupled, fully differential two-stage amplifier on the 0.5 V
+logic rail (0.45 to 0.55 V, 0 to 70 C) that draws under 100 nA with its
+reference current. The input stage is a body-driven, inverter-based
+pseudo-differential pair of LVT devices: each input drives a PMOS gate and,
+through a MIM capacitor, the body of an NMOS in its own deep n-well. A
+replica-bias loop sets the NMOS gates from the reference current, and the
+replica's PMOS gate voltage is fed forward to set the stage's output common
+mode. The GAIN pin selects 32 dB (high) or 20 dB (low). The channel has no
+trim and no logic.
+
+## 1. Block diagram
+
+```
+          fbnet                         core                       stage2, cmfb
+ INP --CIN 40u--+-- X1 --> MP1 gate, CB1 --> MN1 body -- Y1 --> MN3 -- OUTP --+-- 2 pF
+                +--CF 1u------------------------------------------- OUTN     |
+                +--CBANK 3u--T-switch (GAIN low) ------------------ OUTN     |
+                +--RFB (20 LVT pairs) ----------------------------- OUTN     |
+                +--RB (1 LVT pair) --> XB <-- outer CM amplifier <-- CMC <---+-- CMFB
+                +--CS 6u --> S (VA) <-- S servo                               (VMID)
+ INN  (mirror image: X2, Y2, MN4, OUTN, feedback to OUTP)
+
+ IREF --> MND (VN) --> replica MPR/MNR and error amplifier --> VB (MN1, MN2, MNR gates)
+ VDD  --> vmid (diode-connected LVT inverter) --> VMID
+```
+
+Unit u is one `cap_mim_m3_1` of 16 um x 16 um, about 0.5 pF. The 32 dB
+range uses CIN/CF = 40 and the 20 dB range CIN/(CF + CBANK) = 10.
+
+## 2. Results
+
+The table lists the figures of the specification's rows. Every figure comes
+from the schematic netlists (xschem, kit models) simulated by
+`signoff run signoff/arlume.toml`, whose benches are in `benches/`; the
+corner column gives the corner of each figure (tt: 27 C, 0.5 V; ss: 0 C,
+0.45 V; ff: 70 C, 0.55 V). "No value" means that the bench refused to
+print, because the operating point failed to converge or was out of
+regulation. Rows not met are listed with their reasons in
+`signoff/pending`.
+
+| row | limit | tt | ss | ff | met |
+|---|---|---|---|---|---|
+| function_tt, gain error (both ranges) | at most 1 dB | 0.09 dB | | | yes |
+| function, gain error (both ranges) | at most 1 dB | 0.09 dB | no value | 0.86 dB (32 dB range), no value (20 dB range) | no |
+| gain_hi, 32 dB range at 10 Hz | 31 to 33 dB | 31.90 dB | no value | 31.19 dB | no |
+| fh_hi, upper -3 dB point | at least 150 Hz | 188 Hz | no value | 240 Hz | no |
+| fl_hi, lower -3 dB point, 32 dB range | at most 1 Hz | 0.021 Hz | no value | 4.3 Hz | no |
+| fl_lo, lower -3 dB point, 20 dB range | at most 1 Hz | 0.0053 Hz | no value | no value | no |
+| pm_diff, differential loop, 20 dB range | at least 45 deg | 105 deg | no value | no value | no |
+| pm_cmfb, CMFB loop | at least 45 deg | 36 deg | no value | no value | no |
+| pm_outer_cm, outer CM loop | at least 45 deg | 41 deg | no value | no value | no |
+| pm_replica, replica-bias loop | at least 45 deg | 28 deg | no value | no value | no |
+| startup, after a 1 ms ramp | at most 50 ms | no value | no value | no value | no |
+| noise_hi, 1 to 150 Hz, input-referred | at most 40 uVrms | 9.7 uVrms | no value | 21.2 uVrms | no |
+| psrr_hi at 100 Hz, worst of 20 samples | at least 35 dB | 53.1 dB | | | yes |
+| idd_hi at 0.5 V, 27 C | at most 100 nA | 55.1 nA | no value | no value | no |
+| idd_lo at 0.5 V, 27 C | at most 100 nA | 54.2 nA | no value | no value | no |
+| model_fh, model against transistors | at most 15% | not built | | | no |
+| noise_hi_stretch (stretch) | at most 25 uVrms | 9.7 uVrms | no value | 21.2 uVrms | no |
+| thd_hi, 5 mVpk at 10 Hz (stretch) | under 1% | 0.12% | | | yes |
+
+The model and the extracted core are not built yet, so no figure comes from
+either.
+
+## 3. Ports
+
+The channel is the subcircuit `arlume` in `spice/arlume.spice`.
+
+| pin | direction | description |
+|---|---|---|
+| VDD | supply | 0.45 to 0.55 V |
+| VSS | supply | ground, also the deep n-wells |
+| INP, INN | input | electrodes, AC coupled through CIN |
+| OUTP, OUTN | output | differential output, common mode at VMID, 2 pF sampling load each |
+| GAIN | input | static; high selects 32 dB, low 20 dB |
+| IREF | input | 5 nA reference current into the channel, from the SoC's bias mirror |
+| VMID | output | mid-rail, the reference electrode's return |
+
+## 4. Set-up and use
+
+The project needs the design tools of the machine on PATH (ngspice 45,
+xschem, the SKY130 PDK under `$PDK_ROOT`) and `signoff`, the project's
+sign-off command. Python 3 with numpy, scipy and pytest is installed by the
+CI script from `requirements.txt`.
+
+Simulate the whole channel on transistors and print the gain and both
+-3 dB points (GAIN is hi or lo, CORNER is tt, ss or ff, VDD and T are
+optional):
+
+    make channel GAIN=hi CORNER=ss VDD=0.45 T=0
+
+Run the tests, which are what CI runs (pytest, then `signoff run` on every
+configuration in `signoff/`, then the pending list):
+
+    make test
+
+`make stab GAIN=lo` prints the phase margins of the differential, common
+mode feedback, outer common-mode and replica-bias loops and shows start-up
+on a 1 ms supply ramp. `make noise`, `make psrr`, `make mc` (the mismatch
+run with 100 samples) and `make gmin` (the gmin sensitivity run) do what
+they name. `make core`, `make lvs`, `make pex` and `make longrun` exit with
+an error until the drawn core and the model exist.
+
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
+off; SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`.
+
+## 5. Files
+
+| path | contents |
+|---|---|
+| `cells/*.cir` | cell descriptions, one block a file, with the reason for each size |
+| `cells/*.sch` | xschem schematics generated from them by `tools/mksch.py` |
+| `spice/arlume.spice` | the channel, hand-written SPICE |
+| `benches/` | ngspice testbenches and the stability bench script |
+| `measure/` | measurement scripts used by the benches |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `doc/design_notes.rst` | design failures met, with cause and fix |
+| `doc/design_review.rst` | review findings and the runs that cover them |
