@@ -117,6 +117,33 @@ VMID's source resistance of about 40 MOhm). A reference filtered through an
 LVT pair and 1 pF was tried. The operating point at tt in the 20 dB range
 then failed to converge, and the change was withdrawn.
 
+3.5 Sense ratio raised towards 0.95
+-----------------------------------
+
+The sense capacitors of 6 units a side give k = 0.83 at tt (``signoff sim
+signoff/arlume.toml channel --corner tt``, schematic, figure sense_k, at
+10 Hz; 0.83 from 10 Hz to 100 kHz), against 0.95 asked. S's load is about
+1.2 pF: the replica PMOS gate and the replica's body capacitor in series
+with its well. Four variants were run with the stability bench at tt in
+the 20 dB range (schematic); k is the channel bench's sense_k at tt:
+
+==============================  =====  ==========================================
+Variant                         k      Margins: CMFB / outer / replica (peak)
+==============================  =====  ==========================================
+CS 6, replica 10 units (kept)   0.83   36 / 41 / 28 deg (+2.5 dB)
+CS 12, replica 10 units         0.91   30 / 32 / 21 deg (+3.2 dB)
+CS 6, replica 4 units           0.90   20 / 22 / 20 deg (+10.3 dB)
+CS 12, replica 4 units          0.95   16 / 17 / 15 deg (+10.7 dB)
+==============================  =====  ==========================================
+
+Cause: the outer common-mode loop moves X's common mode, and above the S
+servo's corner S carries that movement to the replica, whose loop moves VB
+to cancel its effect on stage 1's output. The closer k is to 1, the less
+gain the outer loop keeps between the S corner and its own crossover, so
+the nested loops lose margin. A smaller replica also lowers its own loop's
+second pole at YR. The variants were withdrawn. Still open: the review's
+k >= 0.95 (pending key ``sense-ratio``) together with the margins.
+
 4. Start-up
 ===========
 

@@ -91,10 +91,13 @@ The table gives the first review's findings in its own numbering.
      - The CM sense divider under-corrects, and the regenerative CM path
        was credited to S.
      - Minor
-     - Sense capacitors of 6 units a side against S's load (k about 0.97).
-       The stability bench prints the regenerative path's peak.
-     - ``stab`` at tt: peak +2.5 dB, so the path is not yet held under
-       0 dB. ``function`` runs with ripple: tt met.
+     - Sense capacitors of 6 units a side. S's load is about 1.2 pF, not
+       the plan's 0.35 pF, so k is 0.83. Raising k to 0.95 cost the
+       common-mode loops most of their margin (design notes 3.5), so the
+       fix is not in yet: pending key ``sense-ratio``.
+     - ``channel`` at tt: sense_k 0.83. ``stab`` at tt: peak +2.5 dB, so
+       the path is not yet held under 0 dB. ``function`` runs with ripple:
+       tt met.
    * - R9
      - Gm and fH were 25% optimistic.
      - Minor
