@@ -200,5 +200,6 @@ open: ``arlume:spec:fl_hi``, ``arlume:spec:fl_lo``.
 
 Pseudo-resistors of standard or high threshold devices carry currents under
 ngspice's resolution and gave no convergent operating point. LVT pairs
-converge with gmin at 1e-16. Ten times lower gmin moves X by 25 nV, S by
-2 nV and the lower -3 dB point by 0.1% at tt (``make gmin``).
+converge with gmin at 1e-16. Ten times lower gmin moves X by 0.30 uV, S by
+0.31 uV and the lower -3 dB point by 0.03% at tt (``make gmin``,
+schematic); at ss the run has no operating point (note 5.1).

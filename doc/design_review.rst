@@ -69,9 +69,11 @@ The table gives the first review's findings in its own numbering.
      - ngspice's gmin swamps the pseudo-resistors.
      - Serious
      - ``gmin=1e-16`` in the [spice] options of every bench.
-     - ``make gmin`` (bench ``gmin``) at tt, 32 dB range: X moves 25 nV,
-       S 2 nV, the bodies under 1 nV, VB 1 nV, the lower -3 dB point 0.1%.
-       ss gives no value; ff not recorded yet.
+     - ``make gmin`` (bench ``gmin``, schematic, 32 dB range), gmin 1e-16
+       against 1e-17: at tt X moves 0.30 uV, S 0.31 uV, VB 0.22 uV, the
+       bodies under 0.1 nV and the lower -3 dB point 0.03%; at ff X 30 nV,
+       S 29 nV, VB 23 nV and the lower -3 dB point under 0.001%. ss gives no
+       value (no operating point converges at ss), so the target exits 1.
    * - R6
      - An outer loop acting on the replica's target pushes mismatch into
        the replica.
