@@ -13,8 +13,12 @@ op
 
 * NMOS body DC, design review R11
 let body_mv = 1000*max(abs(v(xdut.xcore.b1)), abs(v(xdut.xcore.b2)))
+* X against VA: RB must hold X at the pair's input against RFB's DC drop
+* to the outputs at VMID (design review, case C2)
+let x_va_mv = 1000*max(abs(v(xdut.x1) - v(xdut.va)), abs(v(xdut.x2) - v(xdut.va)))
 if $opok = 1
   echo "body_mv = $&body_mv"
+  echo "x_va_mv = $&x_va_mv"
 end
 
 ac dec 40 1m 100k

@@ -145,7 +145,12 @@ The table gives the two cases of the second review, numbered C1 and C2.
      - ``startup``: held at tt before the bypasses (X 42 mV low, XB at
        VSS after 100 ms). With them X moves within milliseconds, but a
        common-mode limit cycle follows: no value at tt, ss and ff. Listed
-       as ``arlume:spec:startup``.
+       as ``arlume:spec:startup``. The case is kept as the project's own
+       row ``x_settle`` (figure ``startup.x_settle_ms``, X's common mode
+       alone, at most 50 ms): no value at tt, X's common mode ends
+       34.5 mV below its operating point after 100 ms
+       (``signoff sim signoff/arlume.toml startup --corner tt``,
+       schematic). Listed as ``arlume:spec:x_settle``.
    * - C2
      - RFB pulls X towards the output common mode, and XB has no
        headroom to oppose it.
@@ -154,4 +159,9 @@ The table gives the two cases of the second review, numbered C1 and C2.
        twentieth. At ff, 70 C X now sits 0.3 mV from VA with XB 7 mV above
        X. At ss RB saturates at its off current (design notes 5.1).
      - Operating point at ff: met. Transient at ss: X 34 mV above VA with
-       XB at 0 V. Listed under every ss row.
+       XB at 0 V. Listed under every ss row. The case is kept as the
+       project's own row ``x_at_va`` (figure ``channel.x_va_mv``, at most
+       5 mV): 0.006 mV at tt in both ranges, 0.26 mV at ff in the 32 dB
+       range, no value at ff in the 20 dB range and at ss
+       (``signoff sim signoff/arlume.toml channel --corner tt`` and
+       ``--corner ff``, schematic). Listed as ``arlume:spec:x_at_va``.

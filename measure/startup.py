@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, run
+from measure import MeasureError
 from measure.rawfile import load, read
 
 POINTS_PER_WINDOW = 50
@@ -49,7 +49,14 @@ def window_mean(time, signal, window):
     return grid, mean
 
 
-def settling(op_path, tran_path, window, tolerance):
+# Figures and the nodes that each one judges; None judges every node. X's
+# common mode has a figure of its own: it reaches its operating point only
+# through RB, the slowest path of the start-up (design review, case C1).
+FIGURES = {"startup_ms": None, "x_settle_ms": ("xcm",)}
+
+
+def node_times(op_path, tran_path, window, tolerance):
+    """Settling time of each node, or the reason it has none."""
     targets = operating_point(op_path)
     plot = load(tran_path, "time")
     time = plot.vector("time").real
@@ -59,18 +66,34 @@ def settling(op_path, tran_path, window, tolerance):
         raise MeasureError(f"{tran_path}: record is shorter than two windows")
 
     signals = {bare(name): name for name in plot.names[1:]}
-    settled_at = time[0]
+    times = {}
     for name, target in targets.items():
         if name not in signals:
             raise MeasureError(f"{tran_path}: no vector {name}")
         grid, mean = window_mean(time, plot.vector(signals[name]).real, window)
         outside = np.flatnonzero(np.abs(mean - target) > tolerance)
         if outside.size and outside[-1] == len(grid) - 1:
-            raise MeasureError(f"{name} ends {1e3 * (mean[-1] - target):+.1f} mV "
-                               "from its operating point")
-        if outside.size:
-            settled_at = max(settled_at, grid[outside[-1] + 1])
-    return {"startup_ms": 1e3 * settled_at}
+            times[name] = MeasureError(f"{name} ends {1e3 * (mean[-1] - target):+.1f} mV "
+                                       "from its operating point")
+        elif outside.size:
+            times[name] = grid[outside[-1] + 1]
+        else:
+            times[name] = time[0]
+    return times
+
+
+def settling(op_path, tran_path, window, tolerance):
+    """Each figure in ms, or the first reason it has no value."""
+    times = node_times(op_path, tran_path, window, tolerance)
+    figures = {}
+    for figure, nodes in FIGURES.items():
+        judged = list(times) if nodes is None else list(nodes)
+        missing = [node for node in judged if node not in times]
+        if missing:
+            raise MeasureError(f"no node {missing[0]} in the operating-point file")
+        failed = [times[node] for node in judged if isinstance(times[node], MeasureError)]
+        figures[figure] = failed[0] if failed else 1e3 * max(times[node] for node in judged)
+    return figures
 
 
 TABLE_TIMES = (1e-3, 2e-3, 5e-3, 10e-3, 20e-3, 50e-3)
@@ -115,8 +138,21 @@ def main(argv=None):
             print(f"{parser.prog}: {error}", file=sys.stderr)
             return 1
         return 0
-    return run(parser.prog, lambda: settling(args.oprawfile, args.tranrawfile,
-                                             args.window, args.tolerance))
+    try:
+        figures = settling(args.oprawfile, args.tranrawfile, args.window, args.tolerance)
+    except (MeasureError, OSError) as error:
+        print(f"{parser.prog}: {error}", file=sys.stderr)
+        return 1
+    # A figure without a value is named on stderr and fails the run; the
+    # others are still printed.
+    status = 0
+    for name, value in figures.items():
+        if isinstance(value, MeasureError):
+            print(f"{parser.prog}: {name}: {value}", file=sys.stderr)
+            status = 1
+        else:
+            print(f"{name} = {value:.6g}")
+    return status
 
 
 if __name__ == "__main__":

@@ -1,0 +1,96 @@
+# ============================================================================
+# test_measure_startup.py  Start-up time against the operating point
+# ============================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.rawfile import Plot, write
+
+ROOT = Path(__file__).resolve().parents[1]
+
+TIME = np.linspace(0, 100e-3, 5001)
+TARGETS = {"vmid": 0.25, "xcm": 0.05}
+
+# The figures judge a trailing 1 ms mean, which lags the signal by half a
+# window: a node that enters the 5 mV band at t reads as settled at t + 0.5 ms.
+LAG = 0.5
+
+
+def measure(*args):
+    result = subprocess.run([sys.executable, "-m", "measure.startup", *map(str, args)],
+                            cwd=ROOT, capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    return result.returncode, {name: float(value) for name, value in figures.items()}
+
+
+def files(tmp_path, vmid, xcm):
+    op = tmp_path / "op.raw"
+    tran = tmp_path / "tran.raw"
+    write(op, [Plot("op", "Operating Point",
+                    {name: np.array([value]) for name, value in TARGETS.items()})])
+    write(tran, [Plot("tran", "Transient Analysis",
+                      {"time": TIME, "vmid": vmid, "xcm": xcm})])
+    return op, tran
+
+
+def settle(target, start, tau):
+    return target + (start - target) * np.exp(-TIME / tau)
+
+
+# ---- Normal operation -------------------------------------------------------
+
+def test_each_figure_judges_its_nodes(tmp_path):
+    # vmid enters the 5 mV band at tau ln(50), xcm at tau ln(30)
+    vmid = settle(0.25, 0.0, 1e-3)
+    xcm = settle(0.05, 0.20, 4e-3)
+    status, figures = measure(*files(tmp_path, vmid, xcm))
+
+    assert status == 0
+    assert figures["x_settle_ms"] == pytest.approx(4 * np.log(30) + LAG, abs=0.1)
+    assert figures["startup_ms"] == pytest.approx(4 * np.log(30) + LAG, abs=0.1)
+
+
+def test_slowest_node_sets_startup(tmp_path):
+    vmid = settle(0.25, 0.0, 8e-3)
+    xcm = settle(0.05, 0.20, 1e-3)
+    status, figures = measure(*files(tmp_path, vmid, xcm))
+
+    assert status == 0
+    assert figures["x_settle_ms"] == pytest.approx(np.log(30) + LAG, abs=0.1)
+    assert figures["startup_ms"] == pytest.approx(8 * np.log(50) + LAG, abs=0.1)
+
+
+# ---- Failures ---------------------------------------------------------------
+
+def test_stuck_node_is_not_settled(tmp_path):
+    # X drifts under 1 mV over the record, 150 mV from its operating point:
+    # flat at the end, and still no figure.
+    vmid = settle(0.25, 0.0, 1e-3)
+    xcm = 0.20 - 1e-3 * TIME / TIME[-1]
+    status, figures = measure(*files(tmp_path, vmid, xcm))
+
+    assert status == 1
+    assert figures == {}
+
+
+def test_other_node_off_keeps_x_figure(tmp_path):
+    vmid = np.full(len(TIME), 0.20)
+    xcm = settle(0.05, 0.20, 2e-3)
+    status, figures = measure(*files(tmp_path, vmid, xcm))
+
+    assert status == 1
+    assert set(figures) == {"x_settle_ms"}
+    assert figures["x_settle_ms"] == pytest.approx(2 * np.log(30) + LAG, abs=0.1)
+
+
+def test_node_missing_from_record(tmp_path):
+    op, _ = files(tmp_path, TIME, TIME)
+    tran = tmp_path / "short.raw"
+    write(tran, [Plot("tran", "Transient Analysis", {"time": TIME, "vmid": TIME})])
+
+    assert measure(op, tran) == (1, {})

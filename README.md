@@ -61,7 +61,11 @@ regulation. Rows not met are listed with their reasons in
 | model_fh, model against transistors | at most 15% | not built | | | no |
 | noise_hi_stretch (stretch) | at most 25 uVrms | 9.7 uVrms | no value | 21.2 uVrms | no |
 | thd_hi, 5 mVpk at 10 Hz (stretch) | under 1% | 0.12% | | | yes |
+| x_at_va, X against VA at the operating point (project's own) | at most 5 mV | 0.006 mV (both ranges) | no value | 0.26 mV (32 dB range), no value (20 dB range) | no |
+| x_settle, X common mode after a 1 ms ramp (project's own) | at most 50 ms | no value | no value | no value | no |
 
+The last two rows are the project's own, in `signoff/arlume.toml`: they
+keep two cases of the design review (C2 and C1) as rows of the sign-off.
 The model and the extracted core are not built yet, so no figure comes from
 either.
 
