@@ -2,18 +2,13 @@
 # test_measure_loopgain.py  Double-injection loop gain and phase margin
 # ============================================================================
 
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from figures import run_script
 from measure import MeasureError
 from measure.loopgain import phase_margin, return_ratio
 from measure.rawfile import Plot, write
-
-ROOT = Path(__file__).resolve().parents[1]
 
 FREQUENCY = np.logspace(-1, 6, 141)
 
@@ -42,10 +37,7 @@ def run_files(tmp_path, ratio, driving, loaded):
 
 
 def measure(*args):
-    result = subprocess.run([sys.executable, "-m", "measure.loopgain", *map(str, args)],
-                            cwd=ROOT, capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return result.returncode, {name: float(value) for name, value in figures.items()}
+    return run_script("measure.loopgain", *args)
 
 
 def analytic_margin(dc, first, second):

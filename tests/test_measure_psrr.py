@@ -2,25 +2,17 @@
 # test_measure_psrr.py  PSRR from a signal run and a supply run
 # ============================================================================
 
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from figures import run_script
 from measure.rawfile import Plot, write
-
-ROOT = Path(__file__).resolve().parents[1]
 
 FREQUENCY = np.logspace(0, 4, 29)
 
 
 def measure(*args):
-    result = subprocess.run([sys.executable, "-m", "measure.psrr", *map(str, args)],
-                            cwd=ROOT, capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return result.returncode, {name: float(value) for name, value in figures.items()}
+    return run_script("measure.psrr", *args)
 
 
 def ac_file(path, vdd, inp, inn, output):

@@ -2,16 +2,11 @@
 # test_measure_response.py  Gain and -3 dB points of a band-pass
 # ============================================================================
 
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from figures import run_script
 from measure.rawfile import Plot, write
-
-ROOT = Path(__file__).resolve().parents[1]
 
 FL   = 0.5
 FH   = 250.0
@@ -19,10 +14,7 @@ GAIN = 40.0
 
 
 def measure(*args):
-    result = subprocess.run([sys.executable, "-m", "measure.response", *map(str, args)],
-                            cwd=ROOT, capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return result.returncode, {name: float(value) for name, value in figures.items()}
+    return run_script("measure.response", *args)
 
 
 def band_pass(frequency):

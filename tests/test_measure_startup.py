@@ -2,16 +2,11 @@
 # test_measure_startup.py  Start-up time against the operating point
 # ============================================================================
 
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from figures import run_script
 from measure.rawfile import Plot, write
-
-ROOT = Path(__file__).resolve().parents[1]
 
 TIME = np.linspace(0, 100e-3, 5001)
 TARGETS = {"vmid": 0.25, "xcm": 0.05}
@@ -22,10 +17,7 @@ LAG = 0.5
 
 
 def measure(*args):
-    result = subprocess.run([sys.executable, "-m", "measure.startup", *map(str, args)],
-                            cwd=ROOT, capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return result.returncode, {name: float(value) for name, value in figures.items()}
+    return run_script("measure.startup", *args)
 
 
 def files(tmp_path, vmid, xcm):

@@ -2,26 +2,18 @@
 # test_measure_thd.py  THD of a transient on a non-uniform grid
 # ============================================================================
 
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from figures import run_script
 from measure.rawfile import Plot, write
-
-ROOT = Path(__file__).resolve().parents[1]
 
 FUNDAMENTAL = 10.0
 AMPLITUDE   = 0.15
 
 
 def measure(*args):
-    result = subprocess.run([sys.executable, "-m", "measure.thd", *map(str, args)],
-                            cwd=ROOT, capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return result.returncode, {name: float(value) for name, value in figures.items()}
+    return run_script("measure.thd", *args)
 
 
 def tran_file(path, periods, second, third, offset=0.0, fundamental=FUNDAMENTAL):
