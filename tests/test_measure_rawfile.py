@@ -2,6 +2,8 @@
 # test_measure_rawfile.py  Raw-file reader on ngspice output
 # ============================================================================
 
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -9,10 +11,19 @@ import pytest
 
 from measure.rawfile import Plot, RawError, load, read, write
 
-CASES  = Path(__file__).parent / "cases"
-ASCII  = CASES / "rc_ascii.raw"
-BINARY = CASES / "rc_binary.raw"
-RC     = 1e3 * 100e-9
+DECK = Path(__file__).parent / "cases" / "rc.sp"
+RC   = 1e3 * 100e-9
+
+
+@pytest.fixture(scope="session")
+def raw(tmp_path_factory):
+    """The two raw files of the RC deck, written by ngspice for this run."""
+    folder = tmp_path_factory.mktemp("rc")
+    shutil.copy(DECK, folder)
+    result = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return {"ascii": folder / "rc_ascii.raw", "binary": folder / "rc_binary.raw"}
 
 
 def garble(tmp_path, source, old, new, cut=0):
@@ -24,8 +35,9 @@ def garble(tmp_path, source, old, new, cut=0):
 
 # ---- Files made by ngspice --------------------------------------------------
 
-@pytest.mark.parametrize("path", [ASCII, BINARY])
-def test_plots_and_names(path):
+@pytest.mark.parametrize("kind", ["ascii", "binary"])
+def test_plots_and_names(raw, kind):
+    path = raw[kind]
     plots = read(path)
     assert [plot.name for plot in plots] == ["AC Analysis", "Transient Analysis"]
     assert plots[0].names == ["frequency", "v(a)", "v(b)"]
@@ -34,8 +46,9 @@ def test_plots_and_names(path):
     assert len(plots[1].vector("time")) == 63
 
 
-@pytest.mark.parametrize("path", [ASCII, BINARY])
-def test_ac_matches_rc(path):
+@pytest.mark.parametrize("kind", ["ascii", "binary"])
+def test_ac_matches_rc(raw, kind):
+    path = raw[kind]
     plot = load(path, "frequency")
     frequency = plot.vector("frequency").real
     expected = 1 / (1 + 2j * np.pi * frequency * RC)
@@ -43,16 +56,17 @@ def test_ac_matches_rc(path):
     assert np.allclose(plot.vector("v(b)") / plot.vector("v(a)"), expected, rtol=1e-9)
 
 
-@pytest.mark.parametrize("path", [ASCII, BINARY])
-def test_transient_source(path):
+@pytest.mark.parametrize("kind", ["ascii", "binary"])
+def test_transient_source(raw, kind):
+    path = raw[kind]
     plot = load(path, "time")
     time = plot.vector("time")
     assert time[-1] == pytest.approx(1e-3)
     assert np.allclose(plot.vector("v(a)"), np.sin(2 * np.pi * 1e3 * time), atol=1e-9)
 
 
-def test_ascii_and_binary_agree():
-    for text, binary in zip(read(ASCII), read(BINARY)):
+def test_ascii_and_binary_agree(raw):
+    for text, binary in zip(read(raw["ascii"]), read(raw["binary"])):
         assert text.names == binary.names
         for name in text.names:
             assert np.allclose(text.vector(name), binary.vector(name), rtol=1e-13, atol=0)
@@ -60,21 +74,21 @@ def test_ascii_and_binary_agree():
 
 # ---- Garbled files ----------------------------------------------------------
 
-def test_truncated_binary(tmp_path):
-    path = garble(tmp_path, BINARY, b"", b"", cut=100)
+def test_truncated_binary(tmp_path, raw):
+    path = garble(tmp_path, raw["binary"], b"", b"", cut=100)
     with pytest.raises(RawError, match="truncated"):
         read(path)
 
 
-def test_truncated_ascii(tmp_path):
+def test_truncated_ascii(tmp_path, raw):
     with pytest.raises(RawError):
-        read(garble(tmp_path, ASCII, b"", b"", cut=100))
+        read(garble(tmp_path, raw["ascii"], b"", b"", cut=100))
 
 
-@pytest.mark.parametrize("source", [ASCII, BINARY])
+@pytest.mark.parametrize("kind", ["ascii", "binary"])
 @pytest.mark.parametrize("points", [b"8", b"10"])
-def test_wrong_point_count(tmp_path, source, points):
-    path = garble(tmp_path, source, b"No. Points: 9", b"No. Points: " + points)
+def test_wrong_point_count(tmp_path, raw, kind, points):
+    path = garble(tmp_path, raw[kind], b"No. Points: 9", b"No. Points: " + points)
     with pytest.raises(RawError):
         read(path)
 
@@ -87,19 +101,19 @@ def test_wrong_point_count(tmp_path, source, points):
     (b"No. Variables: 3", b"No. Variables: 4", "variables listed"),
     (b"Plotname: AC Analysis\n", b"", "lacks"),
 ])
-def test_bad_header(tmp_path, old, new, message):
+def test_bad_header(tmp_path, raw, old, new, message):
     with pytest.raises(RawError, match=message):
-        read(garble(tmp_path, ASCII, old, new))
+        read(garble(tmp_path, raw["ascii"], old, new))
 
 
-def test_missing_vector():
+def test_missing_vector(raw):
     with pytest.raises(RawError, match="no vector v\\(c\\)"):
-        load(ASCII, "frequency").vector("V(c)")
+        load(raw["ascii"], "frequency").vector("V(c)")
 
 
-def test_missing_plot(tmp_path):
+def test_missing_plot(tmp_path, raw):
     path = tmp_path / "ac.raw"
-    write(path, [load(ASCII, "frequency")])
+    write(path, [load(raw["ascii"], "frequency")])
     with pytest.raises(RawError, match="found 0"):
         load(path, "time")
 

@@ -1,6 +1,6 @@
 RC low-pass for the raw-file reader tests
 * ==========================================================================
-* rc.sp  Generates rc_ascii.raw and rc_binary.raw
+* rc.sp  Writes rc_ascii.raw and rc_binary.raw, run by the raw-file tests
 * ==========================================================================
 
 v1 a 0 dc 0 ac 1 sin(0 1 1k)
@@ -14,7 +14,7 @@ write rc_ascii.raw v(a) v(b)
 set filetype=binary
 write rc_binary.raw v(a) v(b)
 
-* Append only after the AC writes to avoid growing the stored files on a rerun.
+* The transient plot is appended after the AC one in each file.
 tran 0.2m 1m
 set appendwrite
 set filetype=ascii
