@@ -9,6 +9,9 @@ vsp  sp body dc 0 ac {0.5*signal_ac}
 vsn  sn body dc 0 ac {-0.5*signal_ac}
 
 .control
+* No transient fallback for the operating point: an .op that Newton,
+* gmin and source stepping cannot solve stops the run with no value.
+optran 1 1 1 0 0 0
 op
 .include benches/opcheck.inc
 

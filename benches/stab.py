@@ -131,6 +131,8 @@ def deck(header, cells, gain):
         "vsp  sp body 0",
         "vsn  sn body 0",
         ".control",
+        # no transient fallback: an .op that stepping cannot solve fails
+        "optran 1 1 1 0 0 0",
         "op",
         # VB is a net of the open channel, no longer inside the core
         (ROOT / "benches" / "opcheck.inc").read_text().replace("xdut.xcore.vb", "xdut.vb"),

@@ -15,6 +15,9 @@ vsn  sn body 0
 .options method=gear
 
 .control
+* No transient fallback for the operating point: an .op that Newton,
+* gmin and source stepping cannot solve stops the run with no value.
+optran 1 1 1 0 0 0
 * targets at the full supply, ramp source at its final value
 alterparam ramp=0
 reset

@@ -31,7 +31,7 @@ XMSP2 P2 GB VMID VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ; matches MSP1
 XMGP GB GAIN VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ; static pin, standard Vt for low leakage
 XMGN GB GAIN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ; static pin, standard Vt for low leakage
 
-* feedback pseudo-resistors, 20 LVT pairs a side
+* feedback pseudo-resistors, 20 LVT pairs a side; every pair is sized as the first
 XMRF1A1 RF1M1 X1 X1 X1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; twenty times RB, so the regenerative DC path through it stays weak
 XMRF1B1 RF1M1 RF1N1 RF1N1 RF1N1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; second half of the pair
 XMRF1A2 RF1M2 RF1N1 RF1N1 RF1N1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
@@ -72,8 +72,8 @@ XMRF1A19 RF1M19 RF1N18 RF1N18 RF1N18 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=
 XMRF1B19 RF1M19 RF1N19 RF1N19 RF1N19 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
 XMRF1A20 RF1M20 RF1N19 RF1N19 RF1N19 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
 XMRF1B20 RF1M20 OUTN OUTN OUTN sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRF2A1 RF2M1 X2 X2 X2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRF2B1 RF2M1 RF2N1 RF2N1 RF2N1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2A1 RF2M1 X2 X2 X2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRF1A1, the other side
+XMRF2B1 RF2M1 RF2N1 RF2N1 RF2N1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRF1B1
 XMRF2A2 RF2M2 RF2N1 RF2N1 RF2N1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
 XMRF2B2 RF2M2 RF2N2 RF2N2 RF2N2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
 XMRF2A3 RF2M3 RF2N2 RF2N2 RF2N2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1

@@ -9,6 +9,10 @@ Arlume design notes
 Each note records a failure met while the channel was designed, what caused
 it and what was done. Figures are from ngspice on the schematic netlists
 (xschem, kit models of ``libs.tech/combined``) unless a note says otherwise.
+A figure that names a command comes from that command; the others come from
+one-off ngspice decks on a block or on the channel, run while the failure
+was being found and not kept in the project, so they record the failure
+and are not results of the design.
 Notes whose fix is still open name the row of ``signoff/pending`` that keeps
 them visible.
 
@@ -174,8 +178,9 @@ between the rails at about 25 Hz and VMID moves by 40 mV. Still open:
 5.1 Slow, cold corner
 ---------------------
 
-At ss, 0 C, 0.45 V no operating point converges (gmin stepping, source
-stepping and the transient fallback all fail or end out of regulation). A
+At ss, 0 C, 0.45 V no operating point converges (gmin stepping and source
+stepping fail; ngspice's transient fallback ended out of regulation before
+the benches turned it off, note 6.2). A
 40 ms transient from a supply ramp shows why: S wants about 0.07 V, X stays
 at 0.147 V with XB at 0 V and stage 1's outputs at VSS. RFB pulls X towards
 the output common mode and RB, being a pseudo-resistor, cannot carry more
@@ -203,3 +208,19 @@ ngspice's resolution and gave no convergent operating point. LVT pairs
 converge with gmin at 1e-16. Ten times lower gmin moves X by 0.30 uV, S by
 0.31 uV and the lower -3 dB point by 0.03% at tt (``make gmin``,
 schematic); at ss the run has no operating point (note 5.1).
+
+6.2 Transient fallback of the operating point
+---------------------------------------------
+
+When Newton iteration, gmin stepping and source stepping all fail, ngspice
+45 runs a 10 us transient and takes its last point as the operating point.
+In the last CI run before the fix (``signoff run``, schematic) the
+fallback finished in five runs: ``function`` at ff in the 20 dB range,
+``idd`` (27 C, 0.5 V) at ff in the 20 dB range and at ss in the 32 dB
+range, and ``startup`` at ss and ff. Each point ended out of regulation, and only that check kept it from
+giving a figure. A fallback point inside the regulation window would have
+given a figure from an unsettled circuit.
+
+Fix: every bench, and the stability bench's deck, turns the fallback off
+with ``optran 1 1 1 0 0 0`` before its first ``op``, so an operating point
+that stepping cannot solve stops the run with no value.

@@ -87,8 +87,10 @@ The table gives the first review's findings in its own numbering.
      - Serious
      - VMID at 0.4 nA typical. Not yet fixed: the CMFB amplifier's inputs
        at VMID draw 12.8 nA a branch at ff (design notes 3.3).
-     - ``idd``: 55.1 and 54.2 nA at tt; 105.9 nA at ff in the 32 dB
-       range. Listed as ``arlume:spec:idd_hi`` and ``idd_lo``.
+     - ``idd``: 55.1 and 54.2 nA at tt. At ff (27 C, 0.5 V) an earlier
+       run gave 105.9 nA in the 32 dB range; in the last ``signoff run``
+       the operating point there does not converge, so no value. Listed
+       as ``arlume:spec:idd_hi`` and ``idd_lo``.
    * - R8
      - The CM sense divider under-corrects, and the regenerative CM path
        was credited to S.

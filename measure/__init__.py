@@ -35,16 +35,25 @@ def db_at(frequency, magnitude, target):
 # ---- Command line -----------------------------------------------------------
 
 def run(program, measurement):
-    """Print figures as 'name = value', or one error line and exit status 1."""
+    """Print figures as 'name = value', or one error line and exit status 1.
+
+    A figure whose value is a MeasureError has none: it is named on stderr
+    and the status is 1, while the figures that have a value are printed.
+    """
     try:
         figures = measurement()
         for name, value in figures.items():
-            if not np.isfinite(value):
+            if not isinstance(value, MeasureError) and not np.isfinite(value):
                 raise MeasureError(f"{name} is not finite")
     except (MeasureError, OSError) as error:
         print(f"{program}: {error}", file=sys.stderr)
         return 1
 
+    status = 0
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        if isinstance(value, MeasureError):
+            print(f"{program}: {name}: {value}", file=sys.stderr)
+            status = 1
+        else:
+            print(f"{name} = {value:.6g}")
+    return status

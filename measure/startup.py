@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError
+from measure import MeasureError, run
 from measure.rawfile import load, read
 
 POINTS_PER_WINDOW = 50
@@ -138,21 +138,8 @@ def main(argv=None):
             print(f"{parser.prog}: {error}", file=sys.stderr)
             return 1
         return 0
-    try:
-        figures = settling(args.oprawfile, args.tranrawfile, args.window, args.tolerance)
-    except (MeasureError, OSError) as error:
-        print(f"{parser.prog}: {error}", file=sys.stderr)
-        return 1
-    # A figure without a value is named on stderr and fails the run; the
-    # others are still printed.
-    status = 0
-    for name, value in figures.items():
-        if isinstance(value, MeasureError):
-            print(f"{parser.prog}: {name}: {value}", file=sys.stderr)
-            status = 1
-        else:
-            print(f"{name} = {value:.6g}")
-    return status
+    return run(parser.prog, lambda: settling(args.oprawfile, args.tranrawfile,
+                                             args.window, args.tolerance))
 
 
 if __name__ == "__main__":
