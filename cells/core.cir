@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
-* core.cir : body-driven input pair, replica bias and servos
+* core.cir : body-driven input pair, replica bias and servo
 * ----------------------------------------------------------------------
-.subckt core VDD VSS X1 X2 Y1 Y2 IREF VN VA XB
+.subckt core VDD VSS X1 X2 Y1 Y2 IREF VN VA VT ST STB
 
 * reference
 XMND IREF VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=10 ; 10 units at 0.5 nA, IREF sink
@@ -9,8 +9,10 @@ XMND IREF VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=10 ; 10 units
 * input pair
 XMP1 Y1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=25 ; 25 units, 12.5 nA, WL 210 um2
 XMP2 Y2 X2 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=25 ; matches MP1
-XMN1 Y1 VB VSS B1 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=25 ; 25 units, N1 = 2.5, WL 200 um2
-XMN2 Y2 VB VSS B2 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=25 ; matches MN1
+XMN1M Y1 VB VSS B1 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=12 ; main part, copies the replica
+XMN1T Y1 VT VSS B1 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=13 ; trim part, about half, range 0.5 to 3 times
+XMN2M Y2 VB VSS B2 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=12 ; matches MN1M
+XMN2T Y2 VT VSS B2 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=13 ; matches MN1T
 XCB1 X1 B1 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=5 ; body coupling, 5 units against about 0.4 pF of well
 XCB2 X2 B2 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=5 ; matches CB1
 XDW1 B1 VSS sky130_fd_pr__diode_pw2nd_05v5 area=260 perim=66 ; p-well to deep n-well, well of MN1
@@ -22,19 +24,28 @@ XMRB1B RB1 VSS VSS VSS sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; second hal
 XMRB2A RB2 B2 B2 B2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRB1A
 XMRB2B RB2 VSS VSS VSS sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRB1B
 
-* input bias pseudo-resistors
-XMRX1A RX1 X1 X1 X1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; one LVT pair, well on its source, a twentieth of RFB
-XMRX1B RX1 XB XB XB sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; second half of the pair
-XMRX2A RX2 X2 X2 X2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1A
-XMRX2B RX2 XB XB XB sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1B
+* RB, X to VA, three LVT pairs a side
+XMRX1A1 RX1M1 X1 X1 X1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; a fortieth of RFB, X's DC within 5 mV of VA
+XMRX1B1 RX1M1 RX1N1 RX1N1 RX1N1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
+XMRX1A2 RX1M2 RX1N1 RX1N1 RX1N1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
+XMRX1B2 RX1M2 RX1N2 RX1N2 RX1N2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
+XMRX1A3 RX1M3 RX1N2 RX1N2 RX1N2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
+XMRX1B3 RX1M3 VA VA VA sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
+XMRX2A1 RX2M1 X2 X2 X2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1A1
+XMRX2B1 RX2M1 RX2N1 RX2N1 RX2N1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1B1
+XMRX2A2 RX2M2 RX2N1 RX2N1 RX2N1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1A2
+XMRX2B2 RX2M2 RX2N2 RX2N2 RX2N2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1B2
+XMRX2A3 RX2M3 RX2N2 RX2N2 RX2N2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1A3
+XMRX2B3 RX2M3 VA VA VA sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1B3
 
 * common-mode sense
-XCS1 X1 VA sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=6 ; k = 2 CS / (2 CS + S load) >= 0.95
+XCS1 X1 VA sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=6 ; VA follows X's common mode, replica sees the electrodes
 XCS2 X2 VA sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=6 ; matches CS1
 
 * replica half-stage
 XMPR YR VA VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=10 ; MP1 / 2.5
-XMNR YR VB VSS BR sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=10 ; MN1 / 2.5
+XMNRM YR VB VSS BR sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=5 ; main part, MN1M / 2.4
+XMNRT YR VB VSS BR sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=5 ; trim part stays on VB
 XCBR VA BR sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=2 ; CB1 / 2.5
 XDWR BR VSS sky130_fd_pr__diode_pw2nd_05v5 area=110 perim=44 ; p-well to deep n-well, well of MNR
 XMRBRA RBR BR BR BR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRB1A
@@ -45,24 +56,52 @@ XMEA1 VB VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=3 ; 1.5 nA ref
 XMEA2 PG YR VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=3 ; senses YR against VN
 XMEA3 PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=3 ; mirror diode
 XMEA4 VB PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=3 ; mirror output
-XCVB VB VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=2 ; dominant pole of the replica loop
+XCVB VDD VB sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=50 ; rail feed-forward, 25 times VB's other load
+XCVT VT VB sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=2 ; outer loop's pole, VT follows VB above it
 
-* S servo
+* VA servo
 XMSV1 SB VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ; 0.5 nA reference side
 XMSV2 PS VB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ; senses VB against VN
 XMSV3 PS PS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 ; mirror diode
 XMSV4 SB PS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 ; mirror output
-XMRS1 RS VA VA VA sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; S pseudo-resistor, as MRX1A
-XMRS2 RS SB SB SB sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; second half of the pair
+
+* servo pseudo-resistor, ten LVT pairs
+XMRS1A RS1 SB SB SB sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; crossover under 10 Hz at ff, 70 C
+XMRS1B RS1 RS2 RS2 RS2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
+XMRS2A RS3 RS2 RS2 RS2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
+XMRS2B RS3 RS4 RS4 RS4 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
+XMRS3A RS5 RS4 RS4 RS4 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
+XMRS3B RS5 RS6 RS6 RS6 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
+XMRS4A RS7 RS6 RS6 RS6 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
+XMRS4B RS7 RS8 RS8 RS8 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
+XMRS5A RS9 RS8 RS8 RS8 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
+XMRS5B RS9 RS10 RS10 RS10 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
+XMRS6A RS11 RS10 RS10 RS10 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
+XMRS6B RS11 RS12 RS12 RS12 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
+XMRS7A RS13 RS12 RS12 RS12 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
+XMRS7B RS13 RS14 RS14 RS14 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
+XMRS8A RS15 RS14 RS14 RS14 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
+XMRS8B RS15 RS16 RS16 RS16 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
+XMRS9A RS17 RS16 RS16 RS16 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
+XMRS9B RS17 RS18 RS18 RS18 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
+XMRS10A RS19 RS18 RS18 RS18 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
+XMRS10B RS19 VA VA VA sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
 
 * start-up timer
-XCST VDD ST sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=2 ; ST follows the ramp, then falls in about 7 ms
+XCST VDD ST sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=3 ; ST follows the ramp, then falls in about 15 ms
 XMST ST VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 nf=1 ; about 50 pA, a tenth of an MND unit
+XMIP STB ST VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 nf=1 ; long, limits the crowbar while ST falls
+XMIN STB ST VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 nf=1 ; long, limits the crowbar while ST falls
 
-* start-up bypasses of RB and the S pseudo-resistor
-XMSX1 X1 ST XB VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ; lets the outer loop drive X during start-up
-XMSX2 X2 ST XB VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ; matches MSX1
-XMSS VA ST SB VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ; lets the servo drive S during start-up
+* start-up bypasses of RB and the servo pseudo-resistor
+XMSX1N X1 ST VA VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 nf=1 ; conducts near VSS, at ss
+XMSX1P X1 STB SX1 VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; conducts near VDD, at ff; stacked so it stays off there
+XMSX1Q SX1 STB VA VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; second of the stack
+XMSX2N X2 ST VA VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 nf=1 ; matches MSX1N
+XMSX2P X2 STB SX2 VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MSX1P
+XMSX2Q SX2 STB VA VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MSX1Q
+XMSSN VA ST SB VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 nf=1 ; lets the servo set VA during start-up
+XMSSP VA STB SB VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; conducts near VDD, at ff
 
 * wire loads
 CWX1 X1 VSS 40f ; wire load estimate
@@ -71,4 +110,5 @@ CWY1 Y1 VSS 20f ; wire load estimate
 CWY2 Y2 VSS 20f ; wire load estimate
 CWVA VA VSS 20f ; wire load estimate
 CWVB VB VSS 30f ; wire load estimate
+CWVT VT VSS 20f ; wire load estimate
 .ends
