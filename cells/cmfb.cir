@@ -24,10 +24,10 @@ XMOA1 VT CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=2 ; MP3 cop
 XMOA2 VT VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=2 ; MND copy at 1 nA
 
 * start-up bypasses of the sense pseudo-resistors
-XMSC1N CM ST OUTP VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 nf=1 ; CM follows the outputs during start-up
-XMSC1P CM STB OUTP VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; conducts near VDD, at ff
-XMSC2N CM ST OUTN VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 nf=1 ; matches MSC1N
-XMSC2P CM STB OUTN VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MSC1P
+XMSC1N CM ST OUTP VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ; CM follows the outputs during start-up, off far from both rails
+XMSC1P CM STB OUTP CM sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2 nf=1 ; as MSC1N
+XMSC2N CM ST OUTN VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ; matches MSC1N
+XMSC2P CM STB OUTN CM sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2 nf=1 ; matches MSC1P
 
 * wire loads
 CWCM CM VSS 20f ; wire load estimate

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
 * core.cir : body-driven input pair, replica bias and servo
 * ----------------------------------------------------------------------
-.subckt core VDD VSS X1 X2 Y1 Y2 IREF VN VA VT ST STB
+.subckt core VDD VSS X1 X2 Y1 Y2 IREF VN VA VT ST STB SB
 
 * reference
 XMND IREF VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=10 ; 10 units at 0.5 nA, IREF sink
@@ -60,48 +60,36 @@ XCVB VDD VB sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=50 ; rail feed-forward, 25 t
 XCVT VT VB sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=2 ; outer loop's pole, VT follows VB above it
 
 * VA servo
-XMSV1 SB VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ; 0.5 nA reference side
-XMSV2 PS VB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ; senses VB against VN
-XMSV3 PS PS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 ; mirror diode
-XMSV4 SB PS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 ; mirror output
+XMSV1 SB VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=3 ; cancels MSV4 when VB equals VN
+XMSV2 PS VB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=3 ; senses VB against VN, gain about 3 over MSD
+XMSV3 PS PS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=3 ; mirror diode
+XMSV4 SB PS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=3 ; mirror output
+XMSD SB SB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 ; one MPR unit at 0.5 nA puts SB at the replica's VA
+XMSV5 SB VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ; 0.5 nA through MSD
 
-* servo pseudo-resistor, ten LVT pairs
-XMRS1A RS1 SB SB SB sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; crossover under 10 Hz at ff, 70 C
+* servo pseudo-resistor, two LVT pairs
+XMRS1A RS1 SB SB SB sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; servo crossover under 10 Hz at ff, 70 C
 XMRS1B RS1 RS2 RS2 RS2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
 XMRS2A RS3 RS2 RS2 RS2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
-XMRS2B RS3 RS4 RS4 RS4 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
-XMRS3A RS5 RS4 RS4 RS4 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
-XMRS3B RS5 RS6 RS6 RS6 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
-XMRS4A RS7 RS6 RS6 RS6 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
-XMRS4B RS7 RS8 RS8 RS8 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
-XMRS5A RS9 RS8 RS8 RS8 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
-XMRS5B RS9 RS10 RS10 RS10 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
-XMRS6A RS11 RS10 RS10 RS10 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
-XMRS6B RS11 RS12 RS12 RS12 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
-XMRS7A RS13 RS12 RS12 RS12 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
-XMRS7B RS13 RS14 RS14 RS14 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
-XMRS8A RS15 RS14 RS14 RS14 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
-XMRS8B RS15 RS16 RS16 RS16 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
-XMRS9A RS17 RS16 RS16 RS16 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
-XMRS9B RS17 RS18 RS18 RS18 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
-XMRS10A RS19 RS18 RS18 RS18 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
-XMRS10B RS19 VA VA VA sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
+XMRS2B RS3 VA VA VA sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRS1A
 
 * start-up timer
-XCST VDD ST sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=3 ; ST follows the ramp, then falls in about 15 ms
-XMST ST VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 nf=1 ; about 50 pA, a tenth of an MND unit
-XMIP STB ST VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 nf=1 ; long, limits the crowbar while ST falls
-XMIN STB ST VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 nf=1 ; long, limits the crowbar while ST falls
+XCST VDD STR sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=6 ; STR follows the ramp, then falls to mid-rail in about 14 ms
+XMST STR VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 nf=1 ; about 50 pA, a tenth of an MND unit
+XMIP STB STR VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 nf=1 ; long, limits the crowbar while STR falls
+XMIN STB STR VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 nf=1 ; long, limits the crowbar while STR falls
+XMBP ST STB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=0.42 nf=1 ; buffer, full swing on the bypass gates
+XMBN ST STB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=0.42 nf=1 ; buffer, full swing on the bypass gates
 
 * start-up bypasses of RB and the servo pseudo-resistor
-XMSX1N X1 ST VA VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 nf=1 ; conducts near VSS, at ss
-XMSX1P X1 STB SX1 VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; conducts near VDD, at ff; stacked so it stays off there
-XMSX1Q SX1 STB VA VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; second of the stack
-XMSX2N X2 ST VA VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 nf=1 ; matches MSX1N
-XMSX2P X2 STB SX2 VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MSX1P
-XMSX2Q SX2 STB VA VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MSX1Q
-XMSSN VA ST SB VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 nf=1 ; lets the servo set VA during start-up
-XMSSP VA STB SB VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; conducts near VDD, at ff
+XMSX1N X1 ST VA VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ; settles X in about 3 ms at ss, where X is near VSS
+XMSX1P X1 STB SX1 X1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; conducts near VDD, at ff; stacked so it stays off there
+XMSX1Q SX1 STB VA X1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; second of the stack
+XMSX2N X2 ST VA VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ; matches MSX1N
+XMSX2P X2 STB SX2 X2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MSX1P
+XMSX2Q SX2 STB VA X2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MSX1Q
+XMSSN VA ST SB VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ; lets the servo set VA during start-up, as MSX1N
+XMSSP VA STB SB VA sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; conducts near VDD, at ff
 
 * wire loads
 CWX1 X1 VSS 40f ; wire load estimate
