@@ -28,8 +28,8 @@ XCF2 CMC OUTN sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=2 ; matches CF1
 XCX CMC VDD sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=4 ; 2 pF to VDD, holds the crossover near 1.4 kHz at tt
 
 * outer common-mode amplifier
-XMOA1 VT CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=2 ; MP3 copy at 1 nA
-XMOA2 VT VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=2 ; MND copy at 1 nA
+XMOA1 VT CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; MP3 copy at about 45 pA, slow outer loop
+XMOA2 VT VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 nf=1 ; MND copy at about 50 pA
 
 * start-up bypasses of the sense pseudo-resistors
 XMSC1N CM ST OUTP VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ; CM follows the outputs during start-up, off far from both rails
