@@ -15,8 +15,10 @@ XMN2M Y2 VB VSS B2 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=12 ; matches MN
 XMN2T Y2 VT VSS B2 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=13 ; matches MN1T
 XCB1 X1 B1 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=5 ; body coupling, 5 units against about 0.4 pF of well
 XCB2 X2 B2 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=5 ; matches CB1
-XDW1 B1 VSS sky130_fd_pr__diode_pw2nd_05v5 area=260 perim=66 ; p-well to deep n-well, well of MN1
-XDW2 B2 VSS sky130_fd_pr__diode_pw2nd_05v5 area=260 perim=66 ; p-well to deep n-well, well of MN2
+* Magic extracts a p-well's junction with its deep n-well as capacitance only, so each
+* p-well also holds a drawn pw2nd diode to VSS with the junction's size.
+XDW1 B1 VSS sky130_fd_pr__diode_pw2nd_05v5 area=260 perim=66 ; drawn 20 x 13 in MN1's p-well, keeps B1 at VSS
+XDW2 B2 VSS sky130_fd_pr__diode_pw2nd_05v5 area=260 perim=66 ; matches XDW1
 
 * body pseudo-resistors
 XMRB1A RB1 B1 B1 B1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; LVT pair tracks drain leakage with temperature
@@ -47,7 +49,7 @@ XMPR YR VA VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=10 ; MP1 / 2.
 XMNRM YR VB VSS BR sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=5 ; main part, MN1M / 2.4
 XMNRT YR VB VSS BR sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=5 ; trim part stays on VB
 XCBR VA BR sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=2 ; CB1 / 2.5
-XDWR BR VSS sky130_fd_pr__diode_pw2nd_05v5 area=110 perim=44 ; p-well to deep n-well, well of MNR
+XDWR BR VSS sky130_fd_pr__diode_pw2nd_05v5 area=110 perim=44 ; drawn 14.3 x 7.7 in MNR's p-well
 XMRBRA RBR BR BR BR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRB1A
 XMRBRB RBR VSS VSS VSS sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRB1B
 
@@ -103,12 +105,4 @@ XMSX2Q SX2 STB VA VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MSX
 XMSSN VA ST SB VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 nf=1 ; lets the servo set VA during start-up
 XMSSP VA STB SB VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; conducts near VDD, at ff
 
-* wire loads
-CWX1 X1 VSS 40f ; wire load estimate
-CWX2 X2 VSS 40f ; wire load estimate
-CWY1 Y1 VSS 20f ; wire load estimate
-CWY2 Y2 VSS 20f ; wire load estimate
-CWVA VA VSS 20f ; wire load estimate
-CWVB VB VSS 30f ; wire load estimate
-CWVT VT VSS 20f ; wire load estimate
 .ends
