@@ -9,10 +9,10 @@ XMND IREF VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=10 ; 10 units
 * input pair
 XMP1 Y1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=25 ; 25 units, 12.5 nA, WL 210 um2
 XMP2 Y2 X2 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=25 ; matches MP1
-XMN1M Y1 VB VSS B1 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=22 ; main part, copies the replica
-XMN1T Y1 VT VSS B1 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=3 ; trim part, covers the pair's mismatch with little outer-loop gain
-XMN2M Y2 VB VSS B2 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=22 ; matches MN1M
-XMN2T Y2 VT VSS B2 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=3 ; matches MN1T
+XMN1M Y1 VB VSS B1 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=12 ; main part, copies the replica
+XMN1T Y1 VT VSS B1 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=13 ; trim part, about half, holds stage 1's common mode
+XMN2M Y2 VB VSS B2 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=12 ; matches MN1M
+XMN2T Y2 VT VSS B2 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=13 ; matches MN1T
 XCB1 X1 B1 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=5 ; body coupling, 5 units against about 0.4 pF of well
 XCB2 X2 B2 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=5 ; matches CB1
 * Magic extracts a p-well's junction with its deep n-well as capacitance only, so each
@@ -59,7 +59,9 @@ XMEA2 PG YR VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 nf=1 ; senses YR agai
 XMEA3 PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; mirror diode
 XMEA4 VB PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; mirror output
 XCVB VDD VB sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=50 ; rail feed-forward, 25 times VB's other load
-XCVT VT VB sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=10 ; outer loop's pole a decade under the replica, VT follows VB above it
+XCVT VT VB sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=2 ; VT follows VB above the outer loop
+XCY1 VT Y1 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=2 ; stage 1's common mode drives VT above the outer loop, local feedback
+XCY2 VT Y2 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=2 ; matches CY1
 
 * VA servo
 XMSV1 SB VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=3 ; cancels MSV4 when VB equals VN
