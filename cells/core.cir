@@ -95,4 +95,9 @@ XMSX2Q SX2 STB VA X2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MSX1
 XMSSN VA ST SB VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ; lets the servo set VA during start-up, as MSX1N
 XMSSP VA STB SB VA sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; conducts near VDD, at ff
 
+* start-up bypass of VB, which the ramp lifts through its feed-forward capacitor
+XMSBN VB ST VN VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ; VB starts at VN, its operating point
+XMSBP VB STB VN VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2 nf=1 ; as MSBN, VN is far from both rails
+
+
 .ends
