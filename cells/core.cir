@@ -9,10 +9,10 @@ XMND IREF VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=10 ; 10 units
 * input pair
 XMP1 Y1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=25 ; 25 units, 12.5 nA, WL 210 um2
 XMP2 Y2 X2 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=25 ; matches MP1
-XMN1M Y1 VB VSS B1 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=12 ; main part, copies the replica
-XMN1T Y1 VT VSS B1 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=13 ; trim part, about half, holds stage 1's common mode
-XMN2M Y2 VB VSS B2 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=12 ; matches MN1M
-XMN2T Y2 VT VSS B2 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=13 ; matches MN1T
+XMN1M Y1 VB VSS B1 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=5 ; main part, copies the replica and its rail feed-forward
+XMN1T Y1 VT VSS B1 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=20 ; trim part, four fifths, holds stage 1's common mode through VT
+XMN2M Y2 VB VSS B2 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=5 ; matches MN1M
+XMN2T Y2 VT VSS B2 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=20 ; matches MN1T
 XCB1 X1 B1 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=5 ; body coupling, 5 units against about 0.4 pF of well
 XCB2 X2 B2 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=5 ; matches CB1
 * Magic extracts a p-well's junction with its deep n-well as capacitance only, so each
