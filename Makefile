@@ -27,7 +27,7 @@ comma := ,
 SIM = $(SIGNOFF) sim $(CONFIG)
 RUNS = build/signoff/arlume.sim.$(1)/spec/$(1)
 
-.PHONY: all channel stab noise psrr mc gmin test core lvs pex picture longrun clean
+.PHONY: all channel stab noise psrr mc gmin test core lvs pex longrun clean
 
 all: netlists
 
@@ -81,33 +81,12 @@ test: netlists check-schematics
 	exit $$status
 
 # ----------------------------------------------------------------------
-# Drawn core
-# ----------------------------------------------------------------------
-
-MAGIC     ?= magic
-MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-CORE_GDS  := build/layout/core.gds
-
-# Magic stays at its prompt after an error in the script, so stdin is
-# closed and the GDS is checked.
-core:
-	@rm -f $(CORE_GDS)
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
-	@test -s $(CORE_GDS) || { echo "core: Magic wrote no $(CORE_GDS)" >&2; exit 1; }
-
-lvs: core netlists
-	$(SIGNOFF) run signoff/core.toml --only lvs
-
-pex: core netlists
-	$(SIGNOFF) extract signoff/core.toml core
-
-picture: core
-	$(KLAYOUT_PYTHON) layout/picture.py $(CORE_GDS) -o doc/core_layout.png
-
-# ----------------------------------------------------------------------
 # Parts not built yet
 # ----------------------------------------------------------------------
+
+core lvs pex:
+	@echo "make $@: the core is not drawn yet, so there is no layout to build, compare or extract" >&2
+	@exit 1
 
 longrun:
 	@echo "make longrun: the Verilog-A model and its 4 s ripple record are not built yet" >&2

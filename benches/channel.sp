@@ -24,7 +24,7 @@ if $opok = 1
   echo "x_va_mv = $&x_va_mv"
 end
 
-ac dec 20 1u 100k
+ac dec 40 1m 100k
 if $opok = 1
   write channel.raw v(inp) v(inn) v(outp) v(outn)
 end

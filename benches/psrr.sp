@@ -12,11 +12,6 @@ vsn  sn body dc 0 ac {-0.5*signal_ac}
 * No transient fallback for the operating point: an .op that Newton,
 * gmin and source stepping cannot solve stops the run with no value.
 optran 1 1 1 0 0 0
-* The operating point of a mismatch sample is found with reltol 1e-3: at
-* 1e-4 Newton wanders on the teraohm nodes and some samples give no
-* solution. The analyses here are small-signal, so nothing else is loosened.
-option reltol=1e-3
-option klu
 op
 .include benches/opcheck.inc
 

@@ -25,7 +25,7 @@ BREAKS = {
     "diff":    ("xcore",   "X1",  "X1C",  "X2", -1, "pm_diff_deg"),
     "cm":      ("xcore",   "X1",  "X1C",  "X2", +1, "cm_loop_peak_db"),
     "cmfb":    ("xstage2", "CMC", "CMCL", None, 0,  "pm_cmfb_deg"),
-    "outer":   ("xcore",   "VT",  "VTL",  None, 0,  "pm_outer_cm_deg"),
+    "outer":   ("xcore",   "XB",  "XBL",  None, 0,  "pm_outer_cm_deg"),
     "replica": ("xcore",   "VB",  "VBR",  None, 0,  "pm_replica_deg"),
     "servo":   ("xcore",   "SB",  "SBR",  None, 0,  "pm_servo_deg"),
 }
@@ -45,26 +45,26 @@ def block(text, name):
 
 
 def open_core(core):
-    """The core with the replica gates (VBR) and the servo's pseudo-R end (SBR)
+    """The core with the replica gate (VBR) and the servo's pseudo-R end (SBR)
     split from the nets that drive them."""
     lines = core.splitlines()
     header = lines[0].split()
     header[1] = "core_open"
-    lines[0] = " ".join(header + ["VB", "VBR", "SBR"])
+    lines[0] = " ".join(header + ["VB", "VBR", "SB", "SBR"])
     found = set()
     for index, line in enumerate(lines):
         fields = line.split()
         if not fields:
             continue
-        if fields[0].upper() in ("XMNRM", "XMNRT") and fields[2] == "VB":
+        if fields[0].upper() == "XMNR" and fields[2] == "VB":
             fields[2] = "VBR"
             found.add("VBR")
-        elif fields[0].upper() == "XMRS1A":
+        elif fields[0].upper() == "XMRS2":
             fields[1:5] = ["SBR" if net == "SB" else net for net in fields[1:5]]
             found.add("SBR")
         lines[index] = " ".join(fields)
     if found != {"VBR", "SBR"}:
-        raise MeasureError("core has no XMNRM/XMNRT gate on VB or no XMRS1A on SB")
+        raise MeasureError("core has no XMNR gate on VB or no XMRS2 on SB")
     return "\n".join(lines) + "\n"
 
 
@@ -86,7 +86,7 @@ def open_channel(top):
                 nets = [side2 + "C" if n == side2 else n for n in nets]
         if name == "xcore":
             cell = "core_open"
-            nets += ["VB", "VBR", "SBR"]
+            nets += ["VB", "VBR", "SB", "SBR"]
         body.append(" ".join([fields[0]] + nets + [cell]))
 
     probes = [
@@ -96,8 +96,8 @@ def open_channel(top):
         "ix2  0    X2  dc 0 ac {ib_x*sx}",
         "vcmfb CMCL CMC dc 0 ac {va_cmfb}",
         "icmfb 0    CMC dc 0 ac {ib_cmfb}",
-        "vouter VTL VT dc 0 ac {va_outer}",
-        "iouter 0   VT dc 0 ac {ib_outer}",
+        "vouter XBL XB dc 0 ac {va_outer}",
+        "iouter 0   XB dc 0 ac {ib_outer}",
         "vreplica VBR VB dc 0 ac {va_replica}",
         "ireplica 0   VB dc 0 ac {ib_replica}",
         "vservo SBR SB dc 0 ac {va_servo}",
@@ -113,7 +113,7 @@ def open_channel(top):
 
 PROBE = {"diff": "x", "cm": "x", "cmfb": "cmfb", "outer": "outer",
          "replica": "replica", "servo": "servo"}
-LOADED = {"diff": "x1c", "cm": "x1c", "cmfb": "cmcl", "outer": "vtl",
+LOADED = {"diff": "x1c", "cm": "x1c", "cmfb": "cmcl", "outer": "xbl",
           "replica": "vbr", "servo": "sbr"}
 SOURCE = {"diff": "vx1", "cm": "vx1", "cmfb": "vcmfb", "outer": "vouter",
           "replica": "vreplica", "servo": "vservo"}

@@ -30,7 +30,7 @@ let vb   = v(xdut.xcore.vb)
 let yr   = v(xdut.xcore.yr)
 let va   = v(xdut.va)
 let xcm  = (v(xdut.x1) + v(xdut.x2))/2
-let vt   = v(xdut.vt)
+let xb   = v(xdut.xb)
 let cmc  = v(xdut.cmc)
 let ocm  = (v(outp) + v(outn))/2
 let b1   = v(xdut.xcore.b1)
@@ -43,20 +43,20 @@ let vb = {$opplot}.vb
 let yr = {$opplot}.yr
 let va = {$opplot}.va
 let xcm = {$opplot}.xcm
-let vt = {$opplot}.vt
+let xb = {$opplot}.xb
 let cmc = {$opplot}.cmc
 let ocm = {$opplot}.ocm
 let b1 = {$opplot}.b1
 let b2 = {$opplot}.b2
 if $opok = 1
-  write startup_op.raw vmid vn vb yr va xcm vt cmc ocm b1 b2
+  write startup_op.raw vmid vn vb yr va xcm xb cmc ocm b1 b2
 end
 
 * ramp only when the targets are known
 if $opok = 1
   alterparam ramp=1
   reset
-  save v(vmid) v(iref) v(xdut.xcore.vb) v(xdut.xcore.yr) v(xdut.va) v(xdut.x1) v(xdut.x2) v(xdut.vt) v(xdut.cmc) v(outp) v(outn) v(xdut.xcore.b1) v(xdut.xcore.b2)
+  save v(vmid) v(iref) v(xdut.xcore.vb) v(xdut.xcore.yr) v(xdut.va) v(xdut.x1) v(xdut.x2) v(xdut.xb) v(xdut.cmc) v(outp) v(outn) v(xdut.xcore.b1) v(xdut.xcore.b2)
   tran 20u 100m
   let vmid = v(vmid)
   let vn   = v(iref)
@@ -64,12 +64,12 @@ if $opok = 1
   let yr   = v(xdut.xcore.yr)
   let va   = v(xdut.va)
   let xcm  = (v(xdut.x1) + v(xdut.x2))/2
-  let vt   = v(xdut.vt)
+  let xb   = v(xdut.xb)
   let cmc  = v(xdut.cmc)
   let ocm  = (v(outp) + v(outn))/2
   let b1   = v(xdut.xcore.b1)
   let b2   = v(xdut.xcore.b2)
-  write startup.raw vmid vn vb yr va xcm vt cmc ocm b1 b2
+  write startup.raw vmid vn vb yr va xcm xb cmc ocm b1 b2
 end
 .endc
 .end

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
 * cmfb.cir : output common-mode loop and outer common-mode loop
 * ----------------------------------------------------------------------
-.subckt cmfb VDD VSS OUTP OUTN VMID VN CMC VT ST STB
+.subckt cmfb VDD VSS OUTP OUTN VMID VN VA CMC XB
 
 * linear common-mode sense
 XCM1 CM OUTP sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 ; 0.5 pF, part of the output load budget
@@ -12,33 +12,27 @@ XMRC2A RC2 OUTN OUTN OUTN sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches
 XMRC2B RC2 CM CM CM sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRC1B
 
 * CMFB amplifier
-XMCT CS VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=2 ; tail, two MND units, 1 nA
-XMCI1 DA CM CS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 mult=16 ; W/L 80, keeps CS 0.03 V above VSS at ss with VMID 0.21 V
-XMCI2 DB VMID CS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 mult=16 ; matches MCI1
-XMCL1 DA DA VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=2 ; half the unit density, DA 0.06 V above CS at ss
-XMCL2 DB DB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=2 ; matches MCL1
-XMCO1 CMC DA VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=2 ; matches MCL1, sources into CMC
-XMCO2 NE DB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=2 ; matches MCL2
-XMCD NE NE VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ; MND unit
-XMCO3 CMC NE VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ; matches MCD, sinks from CMC
-
-* CMFB compensation
-XCF1 CMC OUTP sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=2 ; 1 pF Miller capacitor across MP3, phase margin at ff
-XCF2 CMC OUTN sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=2 ; matches CF1
-XCX CMC VDD sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=4 ; 2 pF to VDD, holds the crossover near 1.4 kHz at tt
+XMCF1 PC CM VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=3 ; 1.5 nA at CM = VMID
+XMCF2 PC PC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=3 ; mirror diode
+XMCF3 CMC PC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=3 ; mirror output
+XMCF4 CMC VMID VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=3 ; reference side, matches MCF1
+XMCF5 CMC CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 ; class-A load, MPR copy at 0.5 nA puts CMC at VA
+XMCF6 CMC VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ; 0.5 nA standing current
 
 * outer common-mode amplifier
-XMOA1 VT CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; MP3 copy at about 45 pA, slow outer loop
-XMOA2 VT VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 nf=1 ; MND copy at about 50 pA
+XMOA1 XB CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=2 ; MP3 copy at 1 nA
+XMOA2 XB VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=2 ; MND copy at 1 nA
+XCXB XB VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=2 ; dominant pole of the outer loop
+
+* start-up timer
+XCST VDD ST sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=2 ; as in the core, about 7 ms
+XMST ST VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 nf=1 ; about 50 pA
 
 * start-up bypasses of the sense pseudo-resistors
-XMSC1N CM ST OUTP VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ; CM follows the outputs during start-up, off far from both rails
-XMSC1P CM STB OUTP CM sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2 nf=1 ; as MSC1N
-XMSC2N CM ST OUTN VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ; matches MSC1N
-XMSC2P CM STB OUTN CM sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2 nf=1 ; matches MSC1P
+XMSC1 CM ST OUTP VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ; CM follows the outputs during start-up
+XMSC2 CM ST OUTN VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ; matches MSC1
 
 * wire loads
 CWCM CM VSS 20f ; wire load estimate
 CWCC CMC VSS 30f ; wire load estimate
-CWVT VT VSS 20f ; wire load estimate
 .ends

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
 * fbnet.cir : input, feedback and gain-bank capacitors, T-switches
 * ----------------------------------------------------------------------
-.subckt fbnet VDD VSS INP INN X1 X2 OUTP OUTN GAIN VMID VR
+.subckt fbnet VDD VSS INP INN X1 X2 OUTP OUTN GAIN VMID
 
 * input capacitors
 XCIN1 X1 INP sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=40 ; 40 units, 32 dB against CF1
@@ -31,83 +31,87 @@ XMSP2 P2 GB VMID VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ; matches MSP1
 XMGP GB GAIN VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ; static pin, standard Vt for low leakage
 XMGN GB GAIN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ; static pin, standard Vt for low leakage
 
-* feedback pseudo-resistor tees, typed out by tools/chain.py
-XMRFA1A1 RFA1M1 X1 X1 X1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; tee of 123 pairs' worth, fL under 0.7 Hz at ff, 70 C; every pair as the first
-XMRFA1B1 RFA1M1 RFA1N1 RFA1N1 RFA1N1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; second half of the pair
-XMRFA1A2 RFA1M2 RFA1N1 RFA1N1 RFA1N1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFA1B2 RFA1M2 RFA1N2 RFA1N2 RFA1N2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFA1A3 RFA1M3 RFA1N2 RFA1N2 RFA1N2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFA1B3 RFA1M3 T1 T1 T1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFB1A1 RFB1M1 T1 T1 T1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; second arm, as A
-XMRFB1B1 RFB1M1 RFB1N1 RFB1N1 RFB1N1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; second half of the pair
-XMRFB1A2 RFB1M2 RFB1N1 RFB1N1 RFB1N1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFB1B2 RFB1M2 RFB1N2 RFB1N2 RFB1N2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFB1A3 RFB1M3 RFB1N2 RFB1N2 RFB1N2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFB1B3 RFB1M3 OUTN OUTN OUTN sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC1P1A1 RFC1P1M1 T1 T1 T1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; shunt to VR, thirteen pairs side by side set the tee's gain
-XMRFC1P1B1 RFC1P1M1 VR VR VR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; second half of the pair
-XMRFC1P2A1 RFC1P2M1 T1 T1 T1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC1P2B1 RFC1P2M1 VR VR VR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC1P3A1 RFC1P3M1 T1 T1 T1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC1P3B1 RFC1P3M1 VR VR VR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC1P4A1 RFC1P4M1 T1 T1 T1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC1P4B1 RFC1P4M1 VR VR VR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC1P5A1 RFC1P5M1 T1 T1 T1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC1P5B1 RFC1P5M1 VR VR VR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC1P6A1 RFC1P6M1 T1 T1 T1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC1P6B1 RFC1P6M1 VR VR VR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC1P7A1 RFC1P7M1 T1 T1 T1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC1P7B1 RFC1P7M1 VR VR VR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC1P8A1 RFC1P8M1 T1 T1 T1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC1P8B1 RFC1P8M1 VR VR VR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC1P9A1 RFC1P9M1 T1 T1 T1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC1P9B1 RFC1P9M1 VR VR VR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC1P10A1 RFC1P10M1 T1 T1 T1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC1P10B1 RFC1P10M1 VR VR VR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC1P11A1 RFC1P11M1 T1 T1 T1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC1P11B1 RFC1P11M1 VR VR VR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC1P12A1 RFC1P12M1 T1 T1 T1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC1P12B1 RFC1P12M1 VR VR VR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC1P13A1 RFC1P13M1 T1 T1 T1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC1P13B1 RFC1P13M1 VR VR VR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFA2A1 RFA2M1 X2 X2 X2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRFA1A1, the other side
-XMRFA2B1 RFA2M1 RFA2N1 RFA2N1 RFA2N1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; second half of the pair
-XMRFA2A2 RFA2M2 RFA2N1 RFA2N1 RFA2N1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFA2B2 RFA2M2 RFA2N2 RFA2N2 RFA2N2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFA2A3 RFA2M3 RFA2N2 RFA2N2 RFA2N2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFA2B3 RFA2M3 T2 T2 T2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFB2A1 RFB2M1 T2 T2 T2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRFB1A1, the other side
-XMRFB2B1 RFB2M1 RFB2N1 RFB2N1 RFB2N1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; second half of the pair
-XMRFB2A2 RFB2M2 RFB2N1 RFB2N1 RFB2N1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFB2B2 RFB2M2 RFB2N2 RFB2N2 RFB2N2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFB2A3 RFB2M3 RFB2N2 RFB2N2 RFB2N2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFB2B3 RFB2M3 OUTP OUTP OUTP sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC2P1A1 RFC2P1M1 T2 T2 T2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRFC1A1, the other side
-XMRFC2P1B1 RFC2P1M1 VR VR VR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; second half of the pair
-XMRFC2P2A1 RFC2P2M1 T2 T2 T2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC2P2B1 RFC2P2M1 VR VR VR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC2P3A1 RFC2P3M1 T2 T2 T2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC2P3B1 RFC2P3M1 VR VR VR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC2P4A1 RFC2P4M1 T2 T2 T2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC2P4B1 RFC2P4M1 VR VR VR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC2P5A1 RFC2P5M1 T2 T2 T2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC2P5B1 RFC2P5M1 VR VR VR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC2P6A1 RFC2P6M1 T2 T2 T2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC2P6B1 RFC2P6M1 VR VR VR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC2P7A1 RFC2P7M1 T2 T2 T2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC2P7B1 RFC2P7M1 VR VR VR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC2P8A1 RFC2P8M1 T2 T2 T2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC2P8B1 RFC2P8M1 VR VR VR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC2P9A1 RFC2P9M1 T2 T2 T2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC2P9B1 RFC2P9M1 VR VR VR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC2P10A1 RFC2P10M1 T2 T2 T2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC2P10B1 RFC2P10M1 VR VR VR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC2P11A1 RFC2P11M1 T2 T2 T2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC2P11B1 RFC2P11M1 VR VR VR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC2P12A1 RFC2P12M1 T2 T2 T2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC2P12B1 RFC2P12M1 VR VR VR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC2P13A1 RFC2P13M1 T2 T2 T2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
-XMRFC2P13B1 RFC2P13M1 VR VR VR sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+* feedback pseudo-resistors, 20 LVT pairs a side; every pair is sized as the first
+XMRF1A1 RF1M1 X1 X1 X1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; twenty times RB, so the regenerative DC path through it stays weak
+XMRF1B1 RF1M1 RF1N1 RF1N1 RF1N1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; second half of the pair
+XMRF1A2 RF1M2 RF1N1 RF1N1 RF1N1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1B2 RF1M2 RF1N2 RF1N2 RF1N2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1A3 RF1M3 RF1N2 RF1N2 RF1N2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1B3 RF1M3 RF1N3 RF1N3 RF1N3 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1A4 RF1M4 RF1N3 RF1N3 RF1N3 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1B4 RF1M4 RF1N4 RF1N4 RF1N4 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1A5 RF1M5 RF1N4 RF1N4 RF1N4 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1B5 RF1M5 RF1N5 RF1N5 RF1N5 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1A6 RF1M6 RF1N5 RF1N5 RF1N5 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1B6 RF1M6 RF1N6 RF1N6 RF1N6 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1A7 RF1M7 RF1N6 RF1N6 RF1N6 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1B7 RF1M7 RF1N7 RF1N7 RF1N7 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1A8 RF1M8 RF1N7 RF1N7 RF1N7 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1B8 RF1M8 RF1N8 RF1N8 RF1N8 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1A9 RF1M9 RF1N8 RF1N8 RF1N8 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1B9 RF1M9 RF1N9 RF1N9 RF1N9 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1A10 RF1M10 RF1N9 RF1N9 RF1N9 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1B10 RF1M10 RF1N10 RF1N10 RF1N10 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1A11 RF1M11 RF1N10 RF1N10 RF1N10 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1B11 RF1M11 RF1N11 RF1N11 RF1N11 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1A12 RF1M12 RF1N11 RF1N11 RF1N11 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1B12 RF1M12 RF1N12 RF1N12 RF1N12 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1A13 RF1M13 RF1N12 RF1N12 RF1N12 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1B13 RF1M13 RF1N13 RF1N13 RF1N13 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1A14 RF1M14 RF1N13 RF1N13 RF1N13 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1B14 RF1M14 RF1N14 RF1N14 RF1N14 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1A15 RF1M15 RF1N14 RF1N14 RF1N14 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1B15 RF1M15 RF1N15 RF1N15 RF1N15 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1A16 RF1M16 RF1N15 RF1N15 RF1N15 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1B16 RF1M16 RF1N16 RF1N16 RF1N16 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1A17 RF1M17 RF1N16 RF1N16 RF1N16 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1B17 RF1M17 RF1N17 RF1N17 RF1N17 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1A18 RF1M18 RF1N17 RF1N17 RF1N17 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1B18 RF1M18 RF1N18 RF1N18 RF1N18 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1A19 RF1M19 RF1N18 RF1N18 RF1N18 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1B19 RF1M19 RF1N19 RF1N19 RF1N19 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1A20 RF1M20 RF1N19 RF1N19 RF1N19 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF1B20 RF1M20 OUTN OUTN OUTN sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2A1 RF2M1 X2 X2 X2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRF1A1, the other side
+XMRF2B1 RF2M1 RF2N1 RF2N1 RF2N1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRF1B1
+XMRF2A2 RF2M2 RF2N1 RF2N1 RF2N1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2B2 RF2M2 RF2N2 RF2N2 RF2N2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2A3 RF2M3 RF2N2 RF2N2 RF2N2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2B3 RF2M3 RF2N3 RF2N3 RF2N3 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2A4 RF2M4 RF2N3 RF2N3 RF2N3 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2B4 RF2M4 RF2N4 RF2N4 RF2N4 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2A5 RF2M5 RF2N4 RF2N4 RF2N4 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2B5 RF2M5 RF2N5 RF2N5 RF2N5 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2A6 RF2M6 RF2N5 RF2N5 RF2N5 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2B6 RF2M6 RF2N6 RF2N6 RF2N6 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2A7 RF2M7 RF2N6 RF2N6 RF2N6 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2B7 RF2M7 RF2N7 RF2N7 RF2N7 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2A8 RF2M8 RF2N7 RF2N7 RF2N7 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2B8 RF2M8 RF2N8 RF2N8 RF2N8 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2A9 RF2M9 RF2N8 RF2N8 RF2N8 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2B9 RF2M9 RF2N9 RF2N9 RF2N9 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2A10 RF2M10 RF2N9 RF2N9 RF2N9 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2B10 RF2M10 RF2N10 RF2N10 RF2N10 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2A11 RF2M11 RF2N10 RF2N10 RF2N10 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2B11 RF2M11 RF2N11 RF2N11 RF2N11 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2A12 RF2M12 RF2N11 RF2N11 RF2N11 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2B12 RF2M12 RF2N12 RF2N12 RF2N12 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2A13 RF2M13 RF2N12 RF2N12 RF2N12 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2B13 RF2M13 RF2N13 RF2N13 RF2N13 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2A14 RF2M14 RF2N13 RF2N13 RF2N13 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2B14 RF2M14 RF2N14 RF2N14 RF2N14 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2A15 RF2M15 RF2N14 RF2N14 RF2N14 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2B15 RF2M15 RF2N15 RF2N15 RF2N15 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2A16 RF2M16 RF2N15 RF2N15 RF2N15 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2B16 RF2M16 RF2N16 RF2N16 RF2N16 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2A17 RF2M17 RF2N16 RF2N16 RF2N16 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2B17 RF2M17 RF2N17 RF2N17 RF2N17 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2A18 RF2M18 RF2N17 RF2N17 RF2N17 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2B18 RF2M18 RF2N18 RF2N18 RF2N18 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2A19 RF2M19 RF2N18 RF2N18 RF2N18 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2B19 RF2M19 RF2N19 RF2N19 RF2N19 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2A20 RF2M20 RF2N19 RF2N19 RF2N19 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
+XMRF2B20 RF2M20 OUTP OUTP OUTP sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
 
 * wire loads
 CWP1 P1 VSS 20f ; wire load estimate

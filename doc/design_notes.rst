@@ -146,7 +146,9 @@ to cancel its effect on stage 1's output. The closer k is to 1, the less
 gain the outer loop keeps between the S corner and its own crossover, so
 the nested loops lose margin. A smaller replica also lowers its own loop's
 second pole at YR. The variants were withdrawn. Still open: the review's
-k >= 0.95 (pending key ``sense-ratio``) together with the margins.
+k >= 0.95 together with the margins. Revision 2 of the plan drops that
+target: the channel bench keeps printing sense_k, and PSRR and the
+function with ripple judge it.
 
 4. Start-up
 ===========
@@ -224,3 +226,95 @@ given a figure from an unsettled circuit.
 Fix: every bench, and the stability bench's deck, turns the fallback off
 with ``optran 1 1 1 0 0 0`` before its first ``op``, so an operating point
 that stepping cannot solve stops the run with no value.
+
+7. Revision 2 of the bias
+=========================
+
+Revision 2 of the plan was built as cells and run on the schematic
+netlists with ``signoff sim signoff/arlume.toml BENCH --corner C``. It is
+not in the channel of this tree: its operating point is not found reliably
+(note 7.1), and with it ``psrr_hi``, a row met by the first cut, gave no
+value in 7 of its 20 mismatch samples. The first cut stays in the channel
+and the revision-2 cells are kept on the branch ``revision2`` of the
+repository. The figures of this section come from those cells, not from
+the tree's netlists.
+
+The revision-2 cells hold: the pair's NMOS split into a main part on VB
+and a trim part on VT, RB from X to VA, VB's feed-forward capacitor of 50
+units from VDD, a diode-referenced VA servo with two pseudo-resistor
+pairs, a buffered start-up timer, two-way start-up bypasses, a vmid
+start-up branch, the CMFB amplifier with a tail copied from VN, and the
+drawn core (Magic Tcl, DRC clean and LVS matched at tt, with
+``signoff run signoff/core.toml``).
+
+7.1 Operating point with teraohm nodes
+--------------------------------------
+
+With 125 LVT pairs a side in RFB no operating point converges at tt,
+even at gmin 1e-12. A chain of LVT pairs between two sources converges at
+ss, 0 C, with up to three pairs of ``W = 0.42`` and fails with four; it
+also fails when started from exact nodesets, so the failure is Newton's,
+not the circuit's. At ss each pair carries about 6e-17 A at 10 mV, near
+the model's own residual current at zero drain voltage.
+
+Three attempts were recorded:
+
+1. Solver settings. reltol 1e-6 to 1e-2, vntol to 1e-4, abstol to 1e-20,
+   itl1 to 1e5, pivtol, KLU, gmin 1e-14 to 1e-20, nodesets from a
+   start-up transient and a DC sweep that releases the start-up state.
+   At ss none converged; the sweep stops where the bypasses open.
+2. RFB as a tee (two arms of three pairs and a shunt of thirteen pairs to
+   the servo's output, 123 pairs' worth). tt and ff then converge
+   (``channel``: fl 0.0034 Hz at tt and 0.53 Hz at ff in the 32 dB range,
+   fH 189 Hz and 251 Hz), ss does not.
+3. NMOS pseudo-resistors with their wells on their terminals. A pair
+   spreads 330 times from ss to ff against 43,000 times for the PMOS
+   pair, so four pairs replace the tee. ss then converges at reltol 1e-3,
+   but tt does not.
+
+Which settings converge changes with any edit of the circuit, the supply
+at time zero or the mismatch sample. Still open at ss for every row, and
+the reason revision 2 is not in the channel.
+
+7.2 X's DC against its frozen start-up value
+--------------------------------------------
+
+RB and RFB are frozen after start-up, so X keeps the value that the
+bypass gave it (VA), while the operating point puts it at
+VA + (VMID - VA) RB / (RB + RFB). With RFB/RB = 10, as planned, that is
+up to 14 mV at ss and ff, outside the 5 mV of the start-up check. RB was
+made a fortieth of RFB (three pairs), which gives 0.9 mV at tt and 0.6 mV
+at ff (``channel``, x_va_mv). The pair's offset then reaches the outputs
+about 40 times, and in mismatch samples up to 100 times, because the
+pseudo-resistors saturate.
+
+7.3 Loop order and the common-mode limit cycle
+----------------------------------------------
+
+The first run of revision 2 held a common-mode oscillation at 2.85 kHz
+with the outputs swinging 110 mV (``function`` at tt without ripple). The
+stability bench showed the outer loop crossing at 6.3 kHz and the replica
+loop at 2.8 kHz with 25 degrees. An error amplifier and an outer amplifier
+of about 50 pA brought both under 300 Hz, but the regenerative path
+through CF then peaked at +17.8 dB: with VB held by its feed-forward
+capacitor the replica no longer cancels X's common mode in stage 1.
+
+Fix in the revision-2 cells: capacitors from VT to Y1 and Y2 (two units
+each), so that stage 1 holds its own common mode through VT above the
+outer loop, with the trim part at four fifths of each NMOS. At tt in the
+20 dB range the stability bench then gives 103 deg (differential), 35 deg
+(CMFB), 90 deg (outer) and 73 deg (replica) with a +2.8 dB regenerative
+peak, and ``function`` gives 0.24 dB and 0.10 dB of gain error with
+ripple in the two ranges. ``pm_cmfb`` is still short of 45 deg.
+
+7.4 Start-up of revision 2
+--------------------------
+
+The 1 ms ramp lifts VB through its 25 pF feed-forward capacitor to about
+VDD, and a 50 pA error amplifier needs over 100 ms to bring it back, while
+the servo drives VA to VDD meanwhile. A start-up bypass from VB to VN
+holds VB at its operating point until release. X and VA then sit 6 mV
+above their operating points before release and 25 to 35 mV above after
+it (charge from the bypass gates and the servo's reference error), and
+stage 1 latches with VT at VSS (``startup`` at tt, X's common mode
+25.8 mV off after 100 ms). Still open.

@@ -98,7 +98,8 @@ The table gives the first review's findings in its own numbering.
      - Sense capacitors of 6 units a side. S's load is about 1.2 pF, not
        the plan's 0.35 pF, so k is 0.83. Raising k to 0.95 cost the
        common-mode loops most of their margin (design notes 3.5), so the
-       fix is not in yet: pending key ``sense-ratio``.
+       fix is not in. Revision 2 of the plan drops the k >= 0.95 target;
+       sense_k stays printed.
      - ``channel`` at tt: sense_k 0.83. ``stab`` at tt: peak +2.5 dB, so
        the path is not yet held under 0 dB. ``function`` runs with ripple:
        tt met.
@@ -167,3 +168,101 @@ The table gives the two cases of the second review, numbered C1 and C2.
        range, no value at ff in the 20 dB range and at ss
        (``signoff sim signoff/arlume.toml channel --corner tt`` and
        ``--corner ff``, schematic). Listed as ``arlume:spec:x_at_va``.
+
+4. Second round: the first cut and revision 2
+=============================================
+
+The table gives the findings measured on the first cut (S1 to S7) and the
+review of revision 2 of the plan (G1 to G5). Revision 2 was built as cells
+but is not in the channel of this tree (design notes 7), so every finding
+below stays open in the channel. The last column gives what the
+revision-2 cells showed, from ``signoff sim signoff/arlume.toml BENCH``
+on their schematic netlists, and the pending key that keeps it visible.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run and result
+   * - S1
+     - The channel latches at start-up at tt and ss.
+     - Fatal
+     - Outer loop on VT, RB to VA, two-way bypasses released after VMID
+       and the loops. Built in revision 2, not in the channel.
+     - ``startup`` at tt on revision 2: stage 1 latches after the
+       release, X's common mode 25.8 mV off after 100 ms (design notes
+       7.4). Pending ``revision-2``, ``arlume:spec:startup``.
+   * - S2
+     - VMID settles after X's bypass has opened.
+     - Serious
+     - Start-up branch in vmid, twenty copies of the inverter, on while
+       the timer runs. Built in revision 2.
+     - ``startup`` at tt on revision 2: VMID within 4.5 mV from 2 ms.
+       Pending ``revision-2``.
+   * - S3
+     - A node held only through pseudo-resistors is frozen.
+     - Serious
+     - No loop acts through a pseudo-resistor in revision 2. Frozen nodes
+       also leave ngspice without a reliable operating point.
+     - Design notes 7.1 and 7.2. Pending ``revision-2``.
+   * - S4
+     - The CMFB amplifier's current has no bound.
+     - Serious
+     - Tail of two MND units on VN in revision 2 (1.5 to 2.4 nA over the
+       corners in a block bench).
+     - ``idd`` at tt on revision 2: 48 to 64 nA. Pending ``revision-2``,
+       ``arlume:spec:idd_hi``.
+   * - S5
+     - The lower -3 dB point misses at ff, 70 C.
+     - Serious
+     - RFB as a tee of 123 pairs' worth in revision 2.
+     - ``channel`` at ff on revision 2: 0.53 Hz (32 dB range), 0.14 Hz
+       (20 dB range). Pending ``arlume:spec:fl_hi``.
+   * - S6
+     - No operating point at ss, and at ff in the 20 dB range.
+     - Serious
+     - Three attempts recorded in design notes 7.1. ff converges on
+       revision 2, ss does not.
+     - Pending ``revision-2`` and every row at ss.
+   * - S7
+     - The common-mode loops have 28 to 41 degrees at tt.
+     - Serious
+     - Slower replica and outer amplifiers, and VT coupled to stage 1's
+       outputs (design notes 7.3).
+     - ``stab`` at tt on revision 2: 103, 35, 90 and 73 deg
+       (differential, CMFB, outer, replica). Pending ``arlume:spec:pm_cmfb``.
+   * - G1
+     - The pair's offset reaches the outputs times 1 + RFB/RB.
+     - Fatal
+     - Not taken as planned: RFB/RB is 40, not 10, because X is frozen at
+       VA after start-up and must lie within 5 mV of its operating point
+       (design notes 7.2).
+     - ``psrr`` with 20 samples on revision 2: output offsets up to
+       160 mV differential. Pending ``revision-2``.
+   * - G2
+     - The trim parts on VT do not follow VB.
+     - Fatal
+     - VT's capacitor returns to VB, and VT is also coupled to Y1 and Y2.
+     - ``function`` at tt on revision 2: 0.24 and 0.10 dB with ripple.
+       Pending ``revision-2``.
+   * - G3
+     - The open bypass conducts more than RB at ff, 70 C.
+     - Serious
+     - Two stacked PMOS of ``L = 20`` with their well on the channel node.
+     - Not measured against RB at ff. Pending ``revision-2``.
+   * - G4
+     - The replica loop cannot follow the ripple edges.
+     - Serious
+     - 50 units of MIM from VDD to VB. The ramp then lifts VB to VDD, so
+       VB has a start-up bypass to VN (design notes 7.4).
+     - ``function`` at tt on revision 2, as G2. Pending ``revision-2``.
+   * - G5
+     - The VA servo's crossover spreads 1600 times.
+     - Serious
+     - Servo referenced to a diode-connected MPR unit, gain about 3, two
+       pseudo-resistor pairs.
+     - ``stab`` at tt on revision 2: 150 deg. Pending ``revision-2``.

@@ -4,9 +4,9 @@
 
 * IREF and VN are the force and sense pins of the reference diode
 .subckt arlume VDD VSS INP INN OUTP OUTN GAIN IREF VMID
-xcore   VDD VSS X1 X2 Y1 Y2 IREF IREF VA VT ST STB SB core
-xstage2 VDD VSS Y1 Y2 OUTP OUTN CMC                   stage2
-xcmfb   VDD VSS OUTP OUTN VMID IREF CMC VT ST STB     cmfb
-xvmid   VDD VSS VMID ST STB                           vmid
-xfbnet  VDD VSS INP INN X1 X2 OUTP OUTN GAIN VMID SB  fbnet
+xcore   VDD VSS X1 X2 Y1 Y2 IREF IREF VA XB      core
+xstage2 VDD VSS Y1 Y2 OUTP OUTN CMC              stage2
+xcmfb   VDD VSS OUTP OUTN VMID IREF VA CMC XB    cmfb
+xvmid   VDD VSS VMID                             vmid
+xfbnet  VDD VSS INP INN X1 X2 OUTP OUTN GAIN VMID fbnet
 .ends

@@ -1,53 +1,0 @@
-* core_body : forward bias of the input stage's body junctions, core alone
-
-xdut vdd vss x1 x2 y1 y2 iref iref va vt st stb core
-vdd  vdd 0 {vdd}
-vss  vss 0 0
-
-* reference current from the SoC mirror
-iref  vdd iref 5n
-rref  vdd iref 2g
-cref  vdd iref 1p
-
-* stage 2 inputs on Y1 and Y2
-xload1 vss y1 vss vss sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=15 m=15
-xload2 vss y2 vss vss sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=15 m=15
-
-* The servo holds VB at VN, so VT follows VN in place of the common-mode loop.
-evt  vt 0 iref 0 1
-
-* start-up over
-vst  st  0 0
-vstb stb 0 {vdd}
-
-.control
-optran 1 1 1 0 0 0
-op
-
-* An .op with no solution leaves no vectors, so opseen stays 0 and no
-* figure is printed.
-let opseen = 0
-let opseen = 1 + 0*(v(xdut.b1) + v(xdut.b2) + v(xdut.br) + v(va) + v(y1) + v(y2))
-echo "operating point: vn $&v(iref) va $&v(va) x1 $&v(x1) x2 $&v(x2) y1 $&v(y1) y2 $&v(y2) vb $&v(xdut.vb) yr $&v(xdut.yr)"
-
-* VSS is each body's source and its deep n-well
-let fwd_b1 = v(xdut.b1) - v(vss)
-let fwd_b2 = v(xdut.b2) - v(vss)
-let fwd_br = v(xdut.br) - v(vss)
-echo "bodies: b1 $&fwd_b1 b2 $&fwd_b2 br $&fwd_br"
-let fwd = 0
-if fwd_b1 > fwd
-  let fwd = fwd_b1
-end
-if fwd_b2 > fwd
-  let fwd = fwd_b2
-end
-if fwd_br > fwd
-  let fwd = fwd_br
-end
-let fwd_mv = 1000*fwd
-if opseen = 1
-  echo "fwd_mv = $&fwd_mv"
-end
-.endc
-.end
