@@ -55,7 +55,7 @@ regulation. Rows not met are listed with their reasons in
 | pm_replica, replica-bias loop | at least 45 deg | 28 deg | no value | no value | no |
 | startup, after a 1 ms ramp | at most 50 ms | no value | no value | no value | no |
 | noise_hi, 1 to 150 Hz, input-referred | at most 40 uVrms | 9.7 uVrms | no value | 21.2 uVrms | no |
-| psrr_hi at 100 Hz, worst of 20 samples | at least 35 dB | 53.1 dB | | | yes |
+| psrr_hi at 100 Hz, worst of 20 samples | at least 35 dB | 51.8 dB | | | yes |
 | idd_hi at 0.5 V, 27 C | at most 100 nA | 55.1 nA | no value | no value | no |
 | idd_lo at 0.5 V, 27 C | at most 100 nA | 54.2 nA | no value | no value | no |
 | model_fh, model against transistors | at most 15% | not built | | | no |
