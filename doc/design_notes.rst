@@ -243,9 +243,10 @@ The revision-2 cells hold: the pair's NMOS split into a main part on VB
 and a trim part on VT, RB from X to VA, VB's feed-forward capacitor of 50
 units from VDD, a diode-referenced VA servo with two pseudo-resistor
 pairs, a buffered start-up timer, two-way start-up bypasses, a vmid
-start-up branch, the CMFB amplifier with a tail copied from VN, and the
-drawn core (Magic Tcl, DRC clean and LVS matched at tt, with
-``signoff run signoff/core.toml``).
+start-up branch and the CMFB amplifier with a tail copied from VN. A
+drawn core (Magic Tcl) of an earlier revision-2 netlist, DRC clean and
+LVS matched by ``signoff run signoff/core.toml``, is kept on the branch
+``layout2``; it does not follow the last trim and VT changes of note 7.3.
 
 7.1 Operating point with teraohm nodes
 --------------------------------------
