@@ -214,8 +214,9 @@ on their schematic netlists, and the pending key that keeps it visible.
      - Serious
      - Tail of two MND units on VN in revision 2 (1.5 to 2.4 nA over the
        corners in a block bench).
-     - ``idd`` at tt on revision 2: 48 to 64 nA. Pending ``revision-2``,
-       ``arlume:spec:idd_hi``.
+     - ``idd`` at tt on the revision-2 variants of design notes 7.3 before
+       the last one: 48 to 64 nA; the last variant was not run. Pending
+       ``revision-2``, ``arlume:spec:idd_hi``.
    * - S5
      - The lower -3 dB point misses at ff, 70 C.
      - Serious
