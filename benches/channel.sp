@@ -11,6 +11,12 @@ vsn  sn body dc 0 ac {cm - 0.5*(1 - cm)}
 * No transient fallback for the operating point: an .op that Newton,
 * gmin and source stepping cannot solve stops the run with no value.
 optran 1 1 1 0 0 0
+* The operating point is converged to 1 mV (vntol) and reltol 1e-3. The
+* teraohm nodes (X, VA and the pseudo-resistors' inner nodes) rest on
+* currents near the transistor model's numerical floor (about 1e-19 A
+* against 1e-13 S at ss, 0 C), so Newton cannot settle them to the default
+* microvolt. Design notes, note 7.1.
+option vntol=1e-3 reltol=1e-3 itl1=500
 op
 .include benches/opcheck.inc
 
@@ -32,6 +38,8 @@ end
 * share of X's common mode that reaches S, design review R8
 alterparam cm=1
 reset
+* reset restores the netlist options: the operating point's again
+option vntol=1e-3 reltol=1e-3 itl1=500
 ac lin 1 10 10
 let sense_k = mag(v(xdut.va) / ((v(xdut.x1) + v(xdut.x2))/2))
 if $opok = 1

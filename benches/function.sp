@@ -19,6 +19,12 @@ vnom nom 0 {20+12*gain}
 * No transient fallback for the operating point: an .op that Newton,
 * gmin and source stepping cannot solve stops the run with no value.
 optran 1 1 1 0 0 0
+* The operating point is converged to 1 mV (vntol) and reltol 1e-3. The
+* teraohm nodes (X, VA and the pseudo-resistors' inner nodes) rest on
+* currents near the transistor model's numerical floor (about 1e-19 A
+* against 1e-13 S at ss, 0 C), so Newton cannot settle them to the default
+* microvolt. Design notes, note 7.1.
+option vntol=1e-3 reltol=1e-3 itl1=500
 op
 
 .include benches/opcheck.inc

@@ -12,10 +12,12 @@ vsn  sn body dc 0 ac {-0.5*signal_ac}
 * No transient fallback for the operating point: an .op that Newton,
 * gmin and source stepping cannot solve stops the run with no value.
 optran 1 1 1 0 0 0
-* The operating point of a mismatch sample is found with reltol 1e-3: at
-* 1e-4 Newton wanders on the teraohm nodes and some samples give no
-* solution. The analyses here are small-signal, so nothing else is loosened.
-option reltol=1e-3
+* The operating point is converged to 1 mV (vntol) and reltol 1e-3. The
+* teraohm nodes (X, VA and the pseudo-resistors' inner nodes) rest on
+* currents near the transistor model's numerical floor (about 1e-19 A
+* against 1e-13 S at ss, 0 C), so Newton cannot settle them to the default
+* microvolt. Design notes, note 7.1. The analyses here are small-signal.
+option vntol=1e-3 reltol=1e-3 itl1=500
 option klu
 op
 .include benches/opcheck.inc
@@ -37,6 +39,8 @@ end
 alterparam signal_ac=0
 alterparam supply_ac=1
 reset
+* reset restores the netlist options: the operating point's again
+option vntol=1e-3 reltol=1e-3 itl1=500
 ac dec 10 10 1k
 if $opok = 1
   write supply.raw v(inp) v(inn) v(outp) v(outn) v(vdd)

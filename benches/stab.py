@@ -133,6 +133,8 @@ def deck(header, cells, gain):
         ".control",
         # no transient fallback: an .op that stepping cannot solve fails
         "optran 1 1 1 0 0 0",
+        # operating point to 1 mV: the teraohm nodes, design notes 7.1
+        "option vntol=1e-3 reltol=1e-3 itl1=500",
         "op",
         # VB is a net of the open channel, no longer inside the core
         (ROOT / "benches" / "opcheck.inc").read_text().replace("xdut.xcore.vb", "xdut.vb"),
@@ -148,6 +150,7 @@ def deck(header, cells, gain):
                 f"alterparam sx={sign}",
                 f"alterparam {source}_{probe}=1",
                 "reset",
+                "option vntol=1e-3 reltol=1e-3 itl1=500",
                 f"ac {SWEEP}",
                 f"let vload = v(xdut.{LOADED[name]})",
                 f"let iprobe = -i(v.xdut.{SOURCE[name]})",

@@ -21,6 +21,13 @@ optran 1 1 1 0 0 0
 * targets at the full supply, ramp source at its final value
 alterparam ramp=0
 reset
+* The operating point is converged to 1 mV (vntol) and reltol 1e-3. The
+* teraohm nodes (X, VA and the pseudo-resistors' inner nodes) rest on
+* currents near the transistor model's numerical floor (about 1e-19 A
+* against 1e-13 S at ss, 0 C), so Newton cannot settle them to the default
+* microvolt. Design notes, note 7.1. The ramp below runs at the netlist's
+* own tolerances.
+option vntol=1e-3 reltol=1e-3 itl1=500
 op
 .include benches/opcheck.inc
 * nodes judged, with the common modes of X and of the outputs

@@ -26,19 +26,55 @@ XMRB1B RB1 VSS VSS VSS sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; second hal
 XMRB2A RB2 B2 B2 B2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRB1A
 XMRB2B RB2 VSS VSS VSS sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRB1B
 
-* RB, X to VA, three LVT pairs a side
-XMRX1A1 RX1M1 X1 X1 X1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; a fortieth of RFB, X's DC within 5 mV of VA
-XMRX1B1 RX1M1 RX1N1 RX1N1 RX1N1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
+* RB, X to VA, 12 LVT pairs a side
+XMRX1A1 RX1M1 X1 X1 X1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; a tenth of RFB's 123 pairs: the pair's offset reaches the outputs about 11 times
+XMRX1B1 RX1M1 RX1N1 RX1N1 RX1N1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; second half of the pair
 XMRX1A2 RX1M2 RX1N1 RX1N1 RX1N1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
 XMRX1B2 RX1M2 RX1N2 RX1N2 RX1N2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
 XMRX1A3 RX1M3 RX1N2 RX1N2 RX1N2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
-XMRX1B3 RX1M3 VA VA VA sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
+XMRX1B3 RX1M3 RX1N3 RX1N3 RX1N3 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
+XMRX1A4 RX1M4 RX1N3 RX1N3 RX1N3 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
+XMRX1B4 RX1M4 RX1N4 RX1N4 RX1N4 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
+XMRX1A5 RX1M5 RX1N4 RX1N4 RX1N4 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
+XMRX1B5 RX1M5 RX1N5 RX1N5 RX1N5 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
+XMRX1A6 RX1M6 RX1N5 RX1N5 RX1N5 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
+XMRX1B6 RX1M6 RX1N6 RX1N6 RX1N6 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
+XMRX1A7 RX1M7 RX1N6 RX1N6 RX1N6 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
+XMRX1B7 RX1M7 RX1N7 RX1N7 RX1N7 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
+XMRX1A8 RX1M8 RX1N7 RX1N7 RX1N7 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
+XMRX1B8 RX1M8 RX1N8 RX1N8 RX1N8 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
+XMRX1A9 RX1M9 RX1N8 RX1N8 RX1N8 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
+XMRX1B9 RX1M9 RX1N9 RX1N9 RX1N9 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
+XMRX1A10 RX1M10 RX1N9 RX1N9 RX1N9 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
+XMRX1B10 RX1M10 RX1N10 RX1N10 RX1N10 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
+XMRX1A11 RX1M11 RX1N10 RX1N10 RX1N10 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
+XMRX1B11 RX1M11 RX1N11 RX1N11 RX1N11 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
+XMRX1A12 RX1M12 RX1N11 RX1N11 RX1N11 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
+XMRX1B12 RX1M12 VA VA VA sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MRX1A1
 XMRX2A1 RX2M1 X2 X2 X2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1A1
 XMRX2B1 RX2M1 RX2N1 RX2N1 RX2N1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1B1
 XMRX2A2 RX2M2 RX2N1 RX2N1 RX2N1 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1A2
 XMRX2B2 RX2M2 RX2N2 RX2N2 RX2N2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1B2
 XMRX2A3 RX2M3 RX2N2 RX2N2 RX2N2 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1A3
-XMRX2B3 RX2M3 VA VA VA sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1B3
+XMRX2B3 RX2M3 RX2N3 RX2N3 RX2N3 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1B3
+XMRX2A4 RX2M4 RX2N3 RX2N3 RX2N3 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1A4
+XMRX2B4 RX2M4 RX2N4 RX2N4 RX2N4 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1B4
+XMRX2A5 RX2M5 RX2N4 RX2N4 RX2N4 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1A5
+XMRX2B5 RX2M5 RX2N5 RX2N5 RX2N5 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1B5
+XMRX2A6 RX2M6 RX2N5 RX2N5 RX2N5 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1A6
+XMRX2B6 RX2M6 RX2N6 RX2N6 RX2N6 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1B6
+XMRX2A7 RX2M7 RX2N6 RX2N6 RX2N6 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1A7
+XMRX2B7 RX2M7 RX2N7 RX2N7 RX2N7 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1B7
+XMRX2A8 RX2M8 RX2N7 RX2N7 RX2N7 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1A8
+XMRX2B8 RX2M8 RX2N8 RX2N8 RX2N8 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1B8
+XMRX2A9 RX2M9 RX2N8 RX2N8 RX2N8 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1A9
+XMRX2B9 RX2M9 RX2N9 RX2N9 RX2N9 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1B9
+XMRX2A10 RX2M10 RX2N9 RX2N9 RX2N9 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1A10
+XMRX2B10 RX2M10 RX2N10 RX2N10 RX2N10 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1B10
+XMRX2A11 RX2M11 RX2N10 RX2N10 RX2N10 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1A11
+XMRX2B11 RX2M11 RX2N11 RX2N11 RX2N11 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1B11
+XMRX2A12 RX2M12 RX2N11 RX2N11 RX2N11 sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1A12
+XMRX2B12 RX2M12 VA VA VA sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRX1B12
 
 * common-mode sense
 XCS1 X1 VA sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=6 ; VA follows X's common mode, replica sees the electrodes
