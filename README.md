@@ -118,6 +118,7 @@ off; SIGNOFF OPEN means that everything that failed stands in
 |---|---|
 | `cells/*.cir` | cell descriptions, one block a file, with the reason for each size |
 | `cells/*.sch` | xschem schematics generated from them by `tools/mksch.py` |
+| `cells/core.sch` | the core's schematic, drawn by hand, with no `.cir` of its own |
 | `spice/arlume.spice` | the channel, hand-written SPICE |
 | `benches/` | ngspice testbenches and the stability bench script |
 | `measure/` | measurement scripts used by the benches |
