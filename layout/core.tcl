@@ -10,19 +10,22 @@ array set count {
     MND          10
     MP           25
     MPR          10
-    MNM          12
-    MNT          13
+    MNM          22
+    MNT           3
     MNRM          5
     MNRT          5
-    MEA           3
+    MEA           1
+    MSV           3
+    MSD           1
+    MSV5          1
     RB_PAIRS      3
-    RS_PAIRS     10
+    RS_PAIRS      2
     CB            5
     CS            6
     CBR           2
     CVB          50
-    CVT           2
-    CST           3
+    CVT          10
+    CST           6
     PAIR_ROWS     4
     CAP_COLUMNS  10
     PR_PER_ROW    8
@@ -36,6 +39,9 @@ array set count {
 array set kind {
     n2x4      {n     2      4    0}
     p1x6      {p     1.4    6    0}
+    n1x1      {n     1      1    0}
+    n042x1    {n     0.42   1    0}
+    p042x1    {p     0.42   1    0}
     n042x4    {n     0.42   4    0}
     n042x8    {n     0.42   8    0}
     p042x4    {p     0.42   4    0}
@@ -54,7 +60,7 @@ array set diode {
     BR    {14.3   7.7}
 }
 
-set ports {VDD VSS X1 X2 Y1 Y2 IREF VN VA VT ST STB}
+set ports {VDD VSS X1 X2 Y1 Y2 IREF VN VA VT ST STB SB}
 set probes {B1 B2 BR VB YR}
 set output build/layout/core.gds
 
@@ -218,25 +224,29 @@ device MN2T  n2x4  Y2   VT   VSS B2
 device MPR   p1x6  YR   VA   VDD VDD
 device MNRM  n2x4  YR   VB   VSS BR
 device MNRT  n2x4  YR   VB   VSS BR
-device MEA1  n2x4  VB   VN   VSS VSS
-device MEA2  n2x4  PG   YR   VSS VSS
-device MEA3  p1x6  PG   PG   VDD VDD
-device MEA4  p1x6  VB   PG   VDD VDD
+device MEA1  n042x8  VB  VN  VSS VSS
+device MEA2  n042x8  PG  YR  VSS VSS
+device MEA3  p042x20 PG  PG  VDD VDD
+device MEA4  p042x20 VB  PG  VDD VDD
 device MSV1  n2x4  SB   VN   VSS VSS
 device MSV2  n2x4  PS   VB   VSS VSS
 device MSV3  p1x6  PS   PS   VDD VDD
 device MSV4  p1x6  SB   PS   VDD VDD
-device MST   n042x8  ST  VN  VSS VSS
-device MIP   p042x4  STB ST  VDD VDD
-device MIN   n042x4  STB ST  VSS VSS
-device MSX1N n042x4  X1  ST  VA  VSS
-device MSX1P p042x20 X1  STB SX1 VDD
-device MSX1Q p042x20 SX1 STB VA  VDD
-device MSX2N n042x4  X2  ST  VA  VSS
-device MSX2P p042x20 X2  STB SX2 VDD
-device MSX2Q p042x20 SX2 STB VA  VDD
-device MSSN  n042x4  VA  ST  SB  VSS
-device MSSP  p042x20 VA  STB SB  VDD
+device MSD   p1x6  SB   SB   VDD VDD
+device MSV5  n2x4  SB   VN   VSS VSS
+device MST   n042x8  STR VN  VSS VSS
+device MIP   p042x4  STB STR VDD VDD
+device MIN   n042x4  STB STR VSS VSS
+device MBP   p042x1  ST  STB VDD VDD
+device MBN   n042x1  ST  STB VSS VSS
+device MSX1N n1x1    X1  ST  VA  VSS
+device MSX1P p042x20 X1  STB SX1 X1
+device MSX1Q p042x20 SX1 STB VA  X1
+device MSX2N n1x1    X2  ST  VA  VSS
+device MSX2P p042x20 X2  STB SX2 X2
+device MSX2Q p042x20 SX2 STB VA  X2
+device MSSN  n1x1    VA  ST  SB  VSS
+device MSSP  p042x20 VA  STB SB  VA
 
 # Pseudo-resistor units tie gate, source and well inside the unit, so
 # each one is listed by its drain and that tied node.
@@ -274,7 +284,7 @@ array set plates {
     CBR {VA BR}
     CVB {VDD VB}
     CVT {VT VB}
-    CST {VDD ST}
+    CST {VDD STR}
 }
 
 # ----------------------------------------------------------------------
@@ -391,16 +401,28 @@ lappend chain MRBRA MRBRB
 for {set i 0} {$i < [llength $chain]} {incr i $count(PR_PER_ROW)} {
     plain_row bare "" [lrange $chain $i [expr {$i + $count(PR_PER_ROW) - 1}]]
 }
-plain_row ptap VSS {MST MIN MSX1N MSSN MSX2N}
-plain_row nwell VDD {MSX1P MSX1Q MIP MSSP MSX2Q MSX2P}
+plain_row ptap VSS {MST MIN MBN MSX1N MSSN MSX2N}
+plain_row nwell VDD {MIP MBP}
 
-# reference, error amplifier and servo
-set groups [list [list MND $count(MND) 0] [list MEA1 $count(MEA) 0] \
-    [list MEA2 $count(MEA) 0] {MSV1 1 0} {MSV2 1 0}]
-set total [expr {$count(MND) + 2 * $count(MEA) + 2}]
+# PMOS bypasses, each stack in the well of its channel
+plain_row nwell X1 {MSX1P MSX1Q}
+plain_row nwell VA {MSSP}
+plain_row nwell X2 {MSX2Q MSX2P}
+
+# error amplifier
+set total [expr {2 * $count(MEA)}]
+matched_rows ptap VSS n042x8 [centroid 1 $total 2.0 1 \
+    [list [list MEA1 $count(MEA) 0] [list MEA2 $count(MEA) 0]]]
+matched_rows nwell VDD p042x20 [centroid 1 $total 2.0 1 \
+    [list [list MEA3 $count(MEA) 0] [list MEA4 $count(MEA) 0]]]
+
+# reference and servo
+set groups [list [list MND $count(MND) 0] [list MSV1 $count(MSV) 0] \
+    [list MSV2 $count(MSV) 0] [list MSV5 $count(MSV5) 0]]
+set total [expr {$count(MND) + 2 * $count(MSV) + $count(MSV5)}]
 matched_rows ptap VSS n2x4 [centroid 1 $total 5.2 1 $groups]
-set groups [list [list MEA3 $count(MEA) 0] [list MEA4 $count(MEA) 0] {MSV3 1 0} {MSV4 1 0}]
-set total [expr {2 * $count(MEA) + 2}]
+set groups [list [list MSV3 $count(MSV) 0] [list MSV4 $count(MSV) 0] [list MSD $count(MSD) 0]]
+set total [expr {2 * $count(MSV) + $count(MSD)}]
 matched_rows nwell VDD p1x6 [centroid 1 $total 7.2 1 $groups]
 
 # NMOS of the pair and the replica, each in its own deep n-well
