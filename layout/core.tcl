@@ -10,25 +10,26 @@ array set count {
     MND          10
     MP           25
     MPR          10
-    MNM          22
-    MNT           3
+    MNM           5
+    MNT          20
     MNRM          5
     MNRT          5
     MEA           1
     MSV           3
     MSD           1
     MSV5          1
-    RB_PAIRS      3
+    RB_PAIRS     12
     RS_PAIRS      2
     CB            5
     CS            6
     CBR           2
+    CY            2
     CVB          50
-    CVT          10
+    CVT           2
     CST           6
     PAIR_ROWS     4
     CAP_COLUMNS  10
-    PR_PER_ROW    8
+    PR_PER_ROW    9
 }
 
 # ----------------------------------------------------------------------
@@ -40,6 +41,8 @@ array set kind {
     n2x4      {n     2      4    0}
     p1x6      {p     1.4    6    0}
     n1x1      {n     1      1    0}
+    n2x05     {n     2      0.5  0}
+    p2x05     {p     2      0.5  0}
     n042x1    {n     0.42   1    0}
     p042x1    {p     0.42   1    0}
     n042x4    {n     0.42   4    0}
@@ -247,6 +250,8 @@ device MSX2P p042x20 X2  STB SX2 X2
 device MSX2Q p042x20 SX2 STB VA  X2
 device MSSN  n1x1    VA  ST  SB  VSS
 device MSSP  p042x20 VA  STB SB  VA
+device MSBN  n2x05   VB  ST  VN  VSS
+device MSBP  p2x05   VB  STB VN  VDD
 
 # Pseudo-resistor units tie gate, source and well inside the unit, so
 # each one is listed by its drain and that tied node.
@@ -284,6 +289,8 @@ array set plates {
     CBR {VA BR}
     CVB {VDD VB}
     CVT {VT VB}
+    CY1 {VT Y1}
+    CY2 {VT Y2}
     CST {VDD STR}
 }
 
@@ -298,8 +305,12 @@ foreach name [array names kind] {
     lassign $kind($name) type width length well
     set gate_space [expr {$type eq "p" ? 0.32 : 0.275}]
     set base [sky130::sky130_fd_pr__${type}fet_01v8_lvt_defaults]
+
+    # Under 1 um of length the lower gate contact's metal 1 falls within
+    # 0.14 um of the drain's stub, so short devices take the upper one only.
+    set lower [expr {$length >= 1}]
     set options [dict create w $width l $length nf 1 m 1 guard $well \
-        topc 1 botc 1 polycov 50 viagate 50 viasrc 100 viadrn 100 full_metal 1]
+        topc 1 botc $lower polycov 50 viagate 50 viasrc 100 viadrn 100 full_metal 1]
     load core_$name
     sky130::sky130_fd_pr__${type}fet_01v8_lvt_draw [dict merge $base $options]
 
@@ -308,6 +319,15 @@ foreach name [array names kind] {
     set gate_y [expr {$width / 2.0 + $gate_space}]
     set half_y [expr {$width / 2.0 + $gate_space + 0.165}]
     set half_x [expr {$length / 2.0 + ($type eq "p" ? 0.47 : 0.29)}]
+
+    # With one gate contact the generator centres the poly, not the
+    # diffusion, so the contact is found from the cell's upper edge.
+    if {!$lower} {
+        select top cell
+        lassign [box values] x1 y1 x2 y2
+        set gate_y [expr {$y2 / 200.0 - 0.185}]
+        set half_y [expr {max($y2, -$y1) / 200.0}]
+    }
 
     if {$well} {
         # gate to source on metal 1, and the well ring to the source
@@ -401,8 +421,8 @@ lappend chain MRBRA MRBRB
 for {set i 0} {$i < [llength $chain]} {incr i $count(PR_PER_ROW)} {
     plain_row bare "" [lrange $chain $i [expr {$i + $count(PR_PER_ROW) - 1}]]
 }
-plain_row ptap VSS {MST MIN MBN MSX1N MSSN MSX2N}
-plain_row nwell VDD {MIP MBP}
+plain_row ptap VSS {MST MIN MBN MSX1N MSSN MSX2N MSBN}
+plain_row nwell VDD {MIP MBP MSBP}
 
 # PMOS bypasses, each stack in the well of its channel
 plain_row nwell X1 {MSX1P MSX1Q}
@@ -441,20 +461,23 @@ set columns [columns_for $total $count(PAIR_ROWS)]
 matched_rows nwell VDD p1x6 [centroid $count(PAIR_ROWS) $columns 7.2 12 \
     [list [list MP1 $count(MP) 0] [list MP2 $count(MP) 0] [list MPR $count(MPR) 0]]]
 
-# RB chains and body pseudo-resistors
+# RB chains and body pseudo-resistors, folded into rows
 foreach side {1 2} {
     set chain {}
     for {set k 1} {$k <= $count(RB_PAIRS)} {incr k} {
         lappend chain MRX${side}A$k MRX${side}B$k
     }
     lappend chain MRB${side}A MRB${side}B
-    plain_row bare "" $chain
+    for {set i 0} {$i < [llength $chain]} {incr i $count(PR_PER_ROW)} {
+        plain_row bare "" [lrange $chain $i [expr {$i + $count(PR_PER_ROW) - 1}]]
+    }
 }
 
 # MIM array: the matched capacitors in the middle, CVB around them
 set caps {}
 foreach {name number class} [list CB1 $count(CB) 0 CB2 $count(CB) 0 CS1 $count(CS) 0 \
-        CS2 $count(CS) 0 CBR $count(CBR) 0 CVT $count(CVT) 1 CST $count(CST) 1 \
+        CS2 $count(CS) 0 CY1 $count(CY) 0 CY2 $count(CY) 0 CBR $count(CBR) 0 \
+        CVT $count(CVT) 1 CST $count(CST) 1 \
         CVB $count(CVB) 2] {
     lappend caps [list $name $number $class]
     incr cap_total $number
