@@ -10,22 +10,26 @@ array set count {
     MND          10
     MP           25
     MPR          10
-    MNM          12
-    MNT          13
+    MNM           5
+    MNT          20
     MNRM          5
     MNRT          5
-    MEA           3
-    RB_PAIRS      3
-    RS_PAIRS     10
+    MEA           1
+    MSV           3
+    MSD           1
+    MSV5          1
+    RB_PAIRS     12
+    RS_PAIRS      2
     CB            5
     CS            6
     CBR           2
+    CY            2
     CVB          50
     CVT           2
-    CST           3
+    CST           6
     PAIR_ROWS     4
     CAP_COLUMNS  10
-    PR_PER_ROW    8
+    PR_PER_ROW    9
 }
 
 # ----------------------------------------------------------------------
@@ -36,6 +40,11 @@ array set count {
 array set kind {
     n2x4      {n     2      4    0}
     p1x6      {p     1.4    6    0}
+    n1x1      {n     1      1    0}
+    n2x05     {n     2      0.5  0}
+    p2x05     {p     2      0.5  0}
+    n042x1    {n     0.42   1    0}
+    p042x1    {p     0.42   1    0}
     n042x4    {n     0.42   4    0}
     n042x8    {n     0.42   8    0}
     p042x4    {p     0.42   4    0}
@@ -54,7 +63,7 @@ array set diode {
     BR    {14.3   7.7}
 }
 
-set ports {VDD VSS X1 X2 Y1 Y2 IREF VN VA VT ST STB}
+set ports {VDD VSS X1 X2 Y1 Y2 IREF VN VA VT ST STB SB}
 set probes {B1 B2 BR VB YR}
 set output build/layout/core.gds
 
@@ -218,25 +227,31 @@ device MN2T  n2x4  Y2   VT   VSS B2
 device MPR   p1x6  YR   VA   VDD VDD
 device MNRM  n2x4  YR   VB   VSS BR
 device MNRT  n2x4  YR   VB   VSS BR
-device MEA1  n2x4  VB   VN   VSS VSS
-device MEA2  n2x4  PG   YR   VSS VSS
-device MEA3  p1x6  PG   PG   VDD VDD
-device MEA4  p1x6  VB   PG   VDD VDD
+device MEA1  n042x8  VB  VN  VSS VSS
+device MEA2  n042x8  PG  YR  VSS VSS
+device MEA3  p042x20 PG  PG  VDD VDD
+device MEA4  p042x20 VB  PG  VDD VDD
 device MSV1  n2x4  SB   VN   VSS VSS
 device MSV2  n2x4  PS   VB   VSS VSS
 device MSV3  p1x6  PS   PS   VDD VDD
 device MSV4  p1x6  SB   PS   VDD VDD
-device MST   n042x8  ST  VN  VSS VSS
-device MIP   p042x4  STB ST  VDD VDD
-device MIN   n042x4  STB ST  VSS VSS
-device MSX1N n042x4  X1  ST  VA  VSS
-device MSX1P p042x20 X1  STB SX1 VDD
-device MSX1Q p042x20 SX1 STB VA  VDD
-device MSX2N n042x4  X2  ST  VA  VSS
-device MSX2P p042x20 X2  STB SX2 VDD
-device MSX2Q p042x20 SX2 STB VA  VDD
-device MSSN  n042x4  VA  ST  SB  VSS
-device MSSP  p042x20 VA  STB SB  VDD
+device MSD   p1x6  SB   SB   VDD VDD
+device MSV5  n2x4  SB   VN   VSS VSS
+device MST   n042x8  STR VN  VSS VSS
+device MIP   p042x4  STB STR VDD VDD
+device MIN   n042x4  STB STR VSS VSS
+device MBP   p042x1  ST  STB VDD VDD
+device MBN   n042x1  ST  STB VSS VSS
+device MSX1N n1x1    X1  ST  VA  VSS
+device MSX1P p042x20 X1  STB SX1 X1
+device MSX1Q p042x20 SX1 STB VA  X1
+device MSX2N n1x1    X2  ST  VA  VSS
+device MSX2P p042x20 X2  STB SX2 X2
+device MSX2Q p042x20 SX2 STB VA  X2
+device MSSN  n1x1    VA  ST  SB  VSS
+device MSSP  p042x20 VA  STB SB  VA
+device MSBN  n2x05   VB  ST  VN  VSS
+device MSBP  p2x05   VB  STB VN  VDD
 
 # Pseudo-resistor units tie gate, source and well inside the unit, so
 # each one is listed by its drain and that tied node.
@@ -274,7 +289,9 @@ array set plates {
     CBR {VA BR}
     CVB {VDD VB}
     CVT {VT VB}
-    CST {VDD ST}
+    CY1 {VT Y1}
+    CY2 {VT Y2}
+    CST {VDD STR}
 }
 
 # ----------------------------------------------------------------------
@@ -288,8 +305,12 @@ foreach name [array names kind] {
     lassign $kind($name) type width length well
     set gate_space [expr {$type eq "p" ? 0.32 : 0.275}]
     set base [sky130::sky130_fd_pr__${type}fet_01v8_lvt_defaults]
+
+    # Under 1 um of length the lower gate contact's metal 1 falls within
+    # 0.14 um of the drain's stub, so short devices take the upper one only.
+    set lower [expr {$length >= 1}]
     set options [dict create w $width l $length nf 1 m 1 guard $well \
-        topc 1 botc 1 polycov 50 viagate 50 viasrc 100 viadrn 100 full_metal 1]
+        topc 1 botc $lower polycov 50 viagate 50 viasrc 100 viadrn 100 full_metal 1]
     load core_$name
     sky130::sky130_fd_pr__${type}fet_01v8_lvt_draw [dict merge $base $options]
 
@@ -298,6 +319,15 @@ foreach name [array names kind] {
     set gate_y [expr {$width / 2.0 + $gate_space}]
     set half_y [expr {$width / 2.0 + $gate_space + 0.165}]
     set half_x [expr {$length / 2.0 + ($type eq "p" ? 0.47 : 0.29)}]
+
+    # With one gate contact the generator centres the poly, not the
+    # diffusion, so the contact is found from the cell's upper edge.
+    if {!$lower} {
+        select top cell
+        lassign [box values] x1 y1 x2 y2
+        set gate_y [expr {$y2 / 200.0 - 0.185}]
+        set half_y [expr {max($y2, -$y1) / 200.0}]
+    }
 
     if {$well} {
         # gate to source on metal 1, and the well ring to the source
@@ -391,16 +421,28 @@ lappend chain MRBRA MRBRB
 for {set i 0} {$i < [llength $chain]} {incr i $count(PR_PER_ROW)} {
     plain_row bare "" [lrange $chain $i [expr {$i + $count(PR_PER_ROW) - 1}]]
 }
-plain_row ptap VSS {MST MIN MSX1N MSSN MSX2N}
-plain_row nwell VDD {MSX1P MSX1Q MIP MSSP MSX2Q MSX2P}
+plain_row ptap VSS {MST MIN MBN MSX1N MSSN MSX2N MSBN}
+plain_row nwell VDD {MIP MBP MSBP}
 
-# reference, error amplifier and servo
-set groups [list [list MND $count(MND) 0] [list MEA1 $count(MEA) 0] \
-    [list MEA2 $count(MEA) 0] {MSV1 1 0} {MSV2 1 0}]
-set total [expr {$count(MND) + 2 * $count(MEA) + 2}]
+# PMOS bypasses, each stack in the well of its channel
+plain_row nwell X1 {MSX1P MSX1Q}
+plain_row nwell VA {MSSP}
+plain_row nwell X2 {MSX2Q MSX2P}
+
+# error amplifier
+set total [expr {2 * $count(MEA)}]
+matched_rows ptap VSS n042x8 [centroid 1 $total 2.0 1 \
+    [list [list MEA1 $count(MEA) 0] [list MEA2 $count(MEA) 0]]]
+matched_rows nwell VDD p042x20 [centroid 1 $total 2.0 1 \
+    [list [list MEA3 $count(MEA) 0] [list MEA4 $count(MEA) 0]]]
+
+# reference and servo
+set groups [list [list MND $count(MND) 0] [list MSV1 $count(MSV) 0] \
+    [list MSV2 $count(MSV) 0] [list MSV5 $count(MSV5) 0]]
+set total [expr {$count(MND) + 2 * $count(MSV) + $count(MSV5)}]
 matched_rows ptap VSS n2x4 [centroid 1 $total 5.2 1 $groups]
-set groups [list [list MEA3 $count(MEA) 0] [list MEA4 $count(MEA) 0] {MSV3 1 0} {MSV4 1 0}]
-set total [expr {2 * $count(MEA) + 2}]
+set groups [list [list MSV3 $count(MSV) 0] [list MSV4 $count(MSV) 0] [list MSD $count(MSD) 0]]
+set total [expr {2 * $count(MSV) + $count(MSD)}]
 matched_rows nwell VDD p1x6 [centroid 1 $total 7.2 1 $groups]
 
 # NMOS of the pair and the replica, each in its own deep n-well
@@ -419,20 +461,23 @@ set columns [columns_for $total $count(PAIR_ROWS)]
 matched_rows nwell VDD p1x6 [centroid $count(PAIR_ROWS) $columns 7.2 12 \
     [list [list MP1 $count(MP) 0] [list MP2 $count(MP) 0] [list MPR $count(MPR) 0]]]
 
-# RB chains and body pseudo-resistors
+# RB chains and body pseudo-resistors, folded into rows
 foreach side {1 2} {
     set chain {}
     for {set k 1} {$k <= $count(RB_PAIRS)} {incr k} {
         lappend chain MRX${side}A$k MRX${side}B$k
     }
     lappend chain MRB${side}A MRB${side}B
-    plain_row bare "" $chain
+    for {set i 0} {$i < [llength $chain]} {incr i $count(PR_PER_ROW)} {
+        plain_row bare "" [lrange $chain $i [expr {$i + $count(PR_PER_ROW) - 1}]]
+    }
 }
 
 # MIM array: the matched capacitors in the middle, CVB around them
 set caps {}
 foreach {name number class} [list CB1 $count(CB) 0 CB2 $count(CB) 0 CS1 $count(CS) 0 \
-        CS2 $count(CS) 0 CBR $count(CBR) 0 CVT $count(CVT) 1 CST $count(CST) 1 \
+        CS2 $count(CS) 0 CY1 $count(CY) 0 CY2 $count(CY) 0 CBR $count(CBR) 0 \
+        CVT $count(CVT) 1 CST $count(CST) 1 \
         CVB $count(CVB) 2] {
     lappend caps [list $name $number $class]
     incr cap_total $number
