@@ -22,6 +22,9 @@ vstb stb 0 {vdd}
 
 .control
 optran 1 1 1 0 0 0
+* Operating point to 1 mV and reltol 1e-3: the teraohm nodes rest on
+* currents near the transistor model's numerical floor (design notes 7.1).
+option vntol=1e-3 reltol=1e-3 itl1=500
 op
 
 * An .op with no solution leaves no vectors, so opseen stays 0 and no

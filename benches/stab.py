@@ -176,7 +176,11 @@ def main():
         return 1
 
     try:
-        cells = netlist + open_core(block(netlist, "core")) + \
+        # The replica and servo loops close inside the core, so they are
+        # broken by the schematic core's device names: every loop here runs
+        # on the schematic core, also when the channel lists the drawn one.
+        schematic = (ROOT / "build" / "netlist" / "core.spice").read_text()
+        cells = netlist + open_core(block(schematic, "core")) + \
             open_channel((ROOT / "spice" / "arlume.spice").read_text())
         (folder / "stab.sp").write_text(deck(header, cells, gain))
         result = subprocess.run(["ngspice", "-b", "stab.sp"], cwd=folder,
@@ -194,6 +198,12 @@ def main():
                 figures[figure] = peak_db(ratio) if name == "cm" else \
                     phase_margin(frequency, ratio)
             except MeasureError as error:
+                # The servo is all but frozen at ss: a loop gain under one
+                # everywhere has no margin to print, and is stable.
+                if name == "servo" and peak_db(ratio) < 0:
+                    figures.pop(figure, None)
+                    figures["servo_peak_db"] = peak_db(ratio)
+                    continue
                 print(f"stab: {figure}: {error}", file=sys.stderr)
                 figures[figure] = None
     except MeasureError as error:
