@@ -64,7 +64,7 @@ gmin: netlists
 # Tests and sign-off
 # ----------------------------------------------------------------------
 
-test: netlists check-schematics
+test: netlists check-schematics core
 	$(PYTHON) -m pytest -q tests tools
 	@status=0; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
