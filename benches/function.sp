@@ -19,6 +19,12 @@ vnom nom 0 {20+12*gain}
 * No transient fallback for the operating point: an .op that Newton,
 * gmin and source stepping cannot solve stops the run with no value.
 optran 1 1 1 0 0 0
+* The operating point is converged to 1 mV (vntol) and reltol 1e-3. The
+* teraohm nodes (X, VA and the pseudo-resistors' inner nodes) rest on
+* currents near the transistor model's numerical floor (about 1e-19 A
+* against 1e-13 S at ss, 0 C), so Newton cannot settle them to the default
+* microvolt. Design notes, note 7.1.
+option vntol=1e-3 reltol=1e-3 itl1=500
 op
 
 .include benches/opcheck.inc
@@ -27,6 +33,9 @@ save v(inp) v(inn) v(outp) v(outn)
 
 * transient only from an operating point in regulation
 if $opok = 1
+* the transient steps at the netlist's reltol: at 1e-3 the ripple edges
+* end in "timestep too small" on the extracted core
+  option reltol=1e-4
   tran 20u 0.2
   linearize
   let vin  = v(inp) - v(inn)

@@ -16,6 +16,12 @@ vsn  sn body 0
 * No transient fallback for the operating point: an .op that Newton,
 * gmin and source stepping cannot solve stops the run with no value.
 optran 1 1 1 0 0 0
+* The operating point is converged to 1 mV (vntol) and reltol 1e-3. The
+* teraohm nodes (X, VA and the pseudo-resistors' inner nodes) rest on
+* currents near the transistor model's numerical floor (about 1e-19 A
+* against 1e-13 S at ss, 0 C), so Newton cannot settle them to the default
+* microvolt. Design notes, note 7.1.
+option vntol=1e-3 reltol=1e-3 itl1=500
 op
 .include benches/opcheck.inc
 save i(vdd)
@@ -24,6 +30,9 @@ save i(vdd)
 * ripple's charging spikes cancel over whole periods, so the mean is taken
 * over ten of them after two settling periods.
 if $opok = 1
+* the transient steps at the netlist's reltol: at 1e-3 the ripple edges
+* end in "timestep too small" on the extracted core
+  option reltol=1e-4
   tran 2u 12m
   meas tran idd_avg avg i(vdd) from=2m to=12m
   let idd_na = -1e9*idd_avg

@@ -25,7 +25,7 @@ BREAKS = {
     "diff":    ("xcore",   "X1",  "X1C",  "X2", -1, "pm_diff_deg"),
     "cm":      ("xcore",   "X1",  "X1C",  "X2", +1, "cm_loop_peak_db"),
     "cmfb":    ("xstage2", "CMC", "CMCL", None, 0,  "pm_cmfb_deg"),
-    "outer":   ("xcore",   "XB",  "XBL",  None, 0,  "pm_outer_cm_deg"),
+    "outer":   ("xcore",   "VT",  "VTL",  None, 0,  "pm_outer_cm_deg"),
     "replica": ("xcore",   "VB",  "VBR",  None, 0,  "pm_replica_deg"),
     "servo":   ("xcore",   "SB",  "SBR",  None, 0,  "pm_servo_deg"),
 }
@@ -45,26 +45,26 @@ def block(text, name):
 
 
 def open_core(core):
-    """The core with the replica gate (VBR) and the servo's pseudo-R end (SBR)
+    """The core with the replica gates (VBR) and the servo's pseudo-R end (SBR)
     split from the nets that drive them."""
     lines = core.splitlines()
     header = lines[0].split()
     header[1] = "core_open"
-    lines[0] = " ".join(header + ["VB", "VBR", "SB", "SBR"])
+    lines[0] = " ".join(header + ["VB", "VBR", "SBR"])
     found = set()
     for index, line in enumerate(lines):
         fields = line.split()
         if not fields:
             continue
-        if fields[0].upper() == "XMNR" and fields[2] == "VB":
+        if fields[0].upper() in ("XMNRM", "XMNRT") and fields[2] == "VB":
             fields[2] = "VBR"
             found.add("VBR")
-        elif fields[0].upper() == "XMRS2":
+        elif fields[0].upper() == "XMRS1A":
             fields[1:5] = ["SBR" if net == "SB" else net for net in fields[1:5]]
             found.add("SBR")
         lines[index] = " ".join(fields)
     if found != {"VBR", "SBR"}:
-        raise MeasureError("core has no XMNR gate on VB or no XMRS2 on SB")
+        raise MeasureError("core has no XMNRM/XMNRT gate on VB or no XMRS1A on SB")
     return "\n".join(lines) + "\n"
 
 
@@ -86,7 +86,7 @@ def open_channel(top):
                 nets = [side2 + "C" if n == side2 else n for n in nets]
         if name == "xcore":
             cell = "core_open"
-            nets += ["VB", "VBR", "SB", "SBR"]
+            nets += ["VB", "VBR", "SBR"]
         body.append(" ".join([fields[0]] + nets + [cell]))
 
     probes = [
@@ -96,8 +96,8 @@ def open_channel(top):
         "ix2  0    X2  dc 0 ac {ib_x*sx}",
         "vcmfb CMCL CMC dc 0 ac {va_cmfb}",
         "icmfb 0    CMC dc 0 ac {ib_cmfb}",
-        "vouter XBL XB dc 0 ac {va_outer}",
-        "iouter 0   XB dc 0 ac {ib_outer}",
+        "vouter VTL VT dc 0 ac {va_outer}",
+        "iouter 0   VT dc 0 ac {ib_outer}",
         "vreplica VBR VB dc 0 ac {va_replica}",
         "ireplica 0   VB dc 0 ac {ib_replica}",
         "vservo SBR SB dc 0 ac {va_servo}",
@@ -113,7 +113,7 @@ def open_channel(top):
 
 PROBE = {"diff": "x", "cm": "x", "cmfb": "cmfb", "outer": "outer",
          "replica": "replica", "servo": "servo"}
-LOADED = {"diff": "x1c", "cm": "x1c", "cmfb": "cmcl", "outer": "xbl",
+LOADED = {"diff": "x1c", "cm": "x1c", "cmfb": "cmcl", "outer": "vtl",
           "replica": "vbr", "servo": "sbr"}
 SOURCE = {"diff": "vx1", "cm": "vx1", "cmfb": "vcmfb", "outer": "vouter",
           "replica": "vreplica", "servo": "vservo"}
@@ -133,6 +133,8 @@ def deck(header, cells, gain):
         ".control",
         # no transient fallback: an .op that stepping cannot solve fails
         "optran 1 1 1 0 0 0",
+        # operating point to 1 mV: the teraohm nodes, design notes 7.1
+        "option vntol=1e-3 reltol=1e-3 itl1=500",
         "op",
         # VB is a net of the open channel, no longer inside the core
         (ROOT / "benches" / "opcheck.inc").read_text().replace("xdut.xcore.vb", "xdut.vb"),
@@ -148,6 +150,7 @@ def deck(header, cells, gain):
                 f"alterparam sx={sign}",
                 f"alterparam {source}_{probe}=1",
                 "reset",
+                "option vntol=1e-3 reltol=1e-3 itl1=500",
                 f"ac {SWEEP}",
                 f"let vload = v(xdut.{LOADED[name]})",
                 f"let iprobe = -i(v.xdut.{SOURCE[name]})",
@@ -173,7 +176,11 @@ def main():
         return 1
 
     try:
-        cells = netlist + open_core(block(netlist, "core")) + \
+        # The replica and servo loops close inside the core, so they are
+        # broken by the schematic core's device names: every loop here runs
+        # on the schematic core, also when the channel lists the drawn one.
+        schematic = (ROOT / "build" / "netlist" / "core.spice").read_text()
+        cells = netlist + open_core(block(schematic, "core")) + \
             open_channel((ROOT / "spice" / "arlume.spice").read_text())
         (folder / "stab.sp").write_text(deck(header, cells, gain))
         result = subprocess.run(["ngspice", "-b", "stab.sp"], cwd=folder,
@@ -191,6 +198,12 @@ def main():
                 figures[figure] = peak_db(ratio) if name == "cm" else \
                     phase_margin(frequency, ratio)
             except MeasureError as error:
+                # The servo is all but frozen at ss: a loop gain under one
+                # everywhere has no margin to print, and is stable.
+                if name == "servo" and peak_db(ratio) < 0:
+                    figures.pop(figure, None)
+                    figures["servo_peak_db"] = peak_db(ratio)
+                    continue
                 print(f"stab: {figure}: {error}", file=sys.stderr)
                 figures[figure] = None
     except MeasureError as error:

@@ -230,23 +230,15 @@ that stepping cannot solve stops the run with no value.
 7. Revision 2 of the bias
 =========================
 
-Revision 2 of the plan was built as cells and run on the schematic
-netlists with ``signoff sim signoff/arlume.toml BENCH --corner C``. It is
-not in the channel of this tree: its operating point is not found reliably
-(note 7.1), and with it ``psrr_hi``, a row met by the first cut, gave no
-value in 7 of its 20 mismatch samples. The first cut stays in the channel
-and the revision-2 cells are kept on the branch ``revision2`` of the
-repository. The figures of this section come from those cells, not from
-the tree's netlists.
-
-The revision-2 cells hold: the pair's NMOS split into a main part on VB
-and a trim part on VT, RB from X to VA, VB's feed-forward capacitor of 50
-units from VDD, a diode-referenced VA servo with two pseudo-resistor
-pairs, a buffered start-up timer, two-way start-up bypasses, a vmid
-start-up branch and the CMFB amplifier with a tail copied from VN. A
-drawn core (Magic Tcl) of an earlier revision-2 netlist, DRC clean and
-LVS matched by ``signoff run signoff/core.toml``, is kept on the branch
-``layout2``; it does not follow the last trim and VT changes of note 7.3.
+Revision 2 of the plan is the channel of this tree. Its cells hold: the
+pair's NMOS split into a main part on VB and a trim part on VT, RB from X
+to VA, VB's feed-forward capacitor of 50 units from VDD, a
+diode-referenced VA servo with two pseudo-resistor pairs, a buffered
+start-up timer, two-way start-up bypasses, a vmid start-up branch and the
+CMFB amplifier with a tail copied from VN. The core is drawn (Magic Tcl,
+``layout/core.tcl``) and the channel's benches simulate it extracted.
+Its schematic, ``cells/core.sch``, is drawn by hand for reading and is the
+reference of the core's LVS.
 
 7.1 Operating point with teraohm nodes
 --------------------------------------
@@ -273,21 +265,57 @@ Three attempts were recorded:
    pair, so four pairs replace the tee. ss then converges at reltol 1e-3,
    but tt does not.
 
-Which settings converge changes with any edit of the circuit, the supply
-at time zero or the mismatch sample. Still open at ss for every row, and
-the reason revision 2 is not in the channel.
+Which settings converged changed with any edit of the circuit, the supply
+at time zero or the mismatch sample.
+
+4. Device bypass off and a coarser voltage tolerance. Two causes were
+   found in a chain of pairs at ss, 0 C, run by pure Newton
+   (``optran 1 0 0 0 0 0``). First, ngspice skips the evaluation of a
+   device whose terminal voltages moved by less than the tolerance
+   (``bypass``), and judges its current against abstol, 1 pA, so every
+   pseudo-resistor is skipped and Newton stalls; ``bypass=0`` fixed a
+   chain of 16 pairs. Second, the model's current near zero drain voltage
+   moves in steps of about 6e-19 A, which against 1e-13 S is several
+   microvolts on each inner node, and with it Newton never meets the
+   default vntol of 1 uV: the inner nodes of RB and of the tee's arms
+   changed by 20 to 90 uV between iterations while every other node had
+   settled. ``bypass=0`` is in the configuration's options, and every
+   bench finds its operating point with vntol 1 mV, reltol 1e-3 and
+   itl1 500. The transients then step at reltol 1e-4, because at 1e-3
+   the ripple edges ended in "timestep too small" on the extracted core.
+   With these the channel's operating point converges from scratch at tt,
+   ss and ff in both ranges, and in all 20 psrr mismatch samples at tt.
+   ``reset`` restores the netlist's options, so the benches set them again
+   after each one.
+
+The differential output's DC is the least defined figure of such an
+operating point: X1 - X2 is settled only to about a millivolt, and it
+reaches the outputs about ten times or more. A mismatch sample's output
+offset moved by tens of millivolts between netlists that differ only in
+the order of their lines.
 
 7.2 X's DC against its frozen start-up value
 --------------------------------------------
 
 RB and RFB are frozen after start-up, so X keeps the value that the
 bypass gave it (VA), while the operating point puts it at
-VA + (VMID - VA) RB / (RB + RFB). With RFB/RB = 10, as planned, that is
-up to 14 mV at ss and ff, outside the 5 mV of the start-up check. RB was
-made a fortieth of RFB (three pairs), which gives 0.9 mV at tt and 0.6 mV
-at ff (``channel``, x_va_mv). The pair's offset then reaches the outputs
-about 40 times, and in mismatch samples up to 100 times, because the
-pseudo-resistors saturate.
+VA + (VMID - VA) RB / (RB + RFB). With RFB a single chain and RFB/RB = 10,
+as planned, that is up to 14 mV at ss and ff, outside the 5 mV of the
+start-up check, so RB was first made three pairs, a fortieth of RFB. The
+pair's offset then reached the outputs about 40 times, up to 100 times in
+mismatch samples, and 4 of the 20 psrr samples left regulation (outputs
+177 mV apart in sample 1). RFB is now a tee whose shunt to SB takes the
+DC current from the output, so X's share of the drop is small, and RB is
+twelve pairs, a tenth of the tee's 123 pairs' worth. ``channel`` gives
+x_va_mv of 2.0 mV at tt, 0.25 mV at ss and 0.97 mV at ff (extracted
+core).
+
+With RB of twelve pairs some psrr samples still left regulation, their
+output common mode 35 to 60 mV below VMID. The start-up bypasses of the
+output common-mode sense (W = 2, L = 0.5) leaked more than the sense's
+pseudo-resistor pairs, so at a large differential offset CM no longer sat
+at the outputs' mean. They are now long and narrow (NMOS L = 8, PMOS
+L = 20, W = 0.42), and all 20 samples stay in regulation.
 
 7.3 Loop order and the common-mode limit cycle
 ----------------------------------------------
@@ -308,14 +336,59 @@ outer loop, with the trim part at four fifths of each NMOS. At tt in the
 peak, and ``function`` gives 0.24 dB and 0.10 dB of gain error with
 ripple in the two ranges. ``pm_cmfb`` is still short of 45 deg.
 
+The CMFB loop's 35 deg came from stage 1's own common-mode loop. The
+outputs' common mode returns to X through CF, CBANK and RFB and comes back
+through both stages, a positive loop with 48 dB of gain at DC that crosses
+one near 7 kHz at tt in the 20 dB range (found with CMC and VT held at AC
+in scratch decks). The CMFB loop's crossover at 0.8 kHz lay inside that
+band, where the common-mode loop still had a gain of 1 to 4. CX (2 pF from
+CMC to VDD) held the crossover low: with it removed the crossover moves to
+3.6 kHz at tt, and with the CMFB tail halved to one MND unit the margin is
+59 deg at tt, 77 at ss and 75 at ff (20 dB range), and the regenerative
+peak falls to -1.2, -10.2 and -12.0 dB.
+
+The differential loop had 19.6 deg at ss because stage 2's nulling device,
+an NMOS with its gate on VDD and its source on Y, has 0.15 V of gate drive
+at ss, 0.45 V: it measured 14 GOhm there against 36 MOhm at tt and
+148 kOhm at ff, which cut CC off and left a 7 dB peak at 2 kHz in the
+32 dB range. It is now a PMOS (W = 10, L = 1) with its gate on VSS, whose
+drive is Y itself: 130 MOhm at ss, 19 at tt and 3.6 at ff, and CC is
+3 pF. pm_diff is 81, 60 and 72 deg at tt, ss and ff (``stab --schematic``
+in the 20 dB range), and fH in the 32 dB range is 226, 163 and 285 Hz
+(``channel``, extracted core). The margin at ss follows the output offset
+of the operating point (55 deg at 28 mV, 34 deg at 48 mV in variants of
+the nulling device), so it is not a guaranteed figure in mismatch.
+
 7.4 Start-up of revision 2
 --------------------------
 
 The 1 ms ramp lifts VB through its 25 pF feed-forward capacitor to about
 VDD, and a 50 pA error amplifier needs over 100 ms to bring it back, while
 the servo drives VA to VDD meanwhile. A start-up bypass from VB to VN
-holds VB at its operating point until release. X and VA then sit 6 mV
-above their operating points before release and 25 to 35 mV above after
-it (charge from the bypass gates and the servo's reference error), and
-stage 1 latches with VT at VSS (``startup`` at tt, X's common mode
-25.8 mV off after 100 ms). Still open.
+holds VB at its operating point until release.
+
+With the loops of note 7.3 as they were, stage 1 latched after the release
+at about 13 ms (``startup`` at tt in the 20 dB range): the output common
+mode fell to 15 mV, YR jumped to 0.49 V and VMID, which carries both CIN,
+dipped 60 mV. The error amplifier pumped VB up during each excursion of YR
+(its output current grows exponentially with YR) but pulled it down only
+with its fixed 50 pA, and VB ratcheted to 0.28 V. A trial with a tail on
+the error amplifier's pair kept VB within 10 mV but did not remove the
+excursion; it is not in the core.
+
+With the CMFB loop and stage 2 of note 7.3 the release no longer latches.
+After 100 ms (``signoff sim signoff/arlume.toml startup --corner tt,ss,ff
+--at gain=0 --schematic``) the output common mode is within 2 mV of its
+operating point at every corner, but two things are still wrong:
+
+- X and VA keep the values that the bypasses gave them, which differ from
+  the operating point: X's common mode ends 8.1 mV (tt), 22.3 mV (ss) and
+  -48.3 mV (ff) away. During start-up VA equals SB, the servo's diode
+  reference, which lies 10 to 25 mV from the operating point's VA.
+- The replica loop does not recover from the frozen VA: the bench
+  reports YR 114.9 mV low at tt and 47.7 mV low at ff, and VB 16.1 mV low
+  at ss. At tt VB stays 6 mV above its operating point with YR near VSS,
+  where the error amplifier should pull it down; the reason is not yet
+  found.
+
+Still open, with the latched starts of the start-up row.

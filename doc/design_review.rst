@@ -173,11 +173,12 @@ The table gives the two cases of the second review, numbered C1 and C2.
 =============================================
 
 The table gives the findings measured on the first cut (S1 to S7) and the
-review of revision 2 of the plan (G1 to G5). Revision 2 was built as cells
-but is not in the channel of this tree (design notes 7), so every finding
-below stays open in the channel. The last column gives what the
-revision-2 cells showed, from ``signoff sim signoff/arlume.toml BENCH``
-on their schematic netlists, and the pending key that keeps it visible.
+review of revision 2 of the plan (G1 to G5), with what revision 2, now the
+channel of this tree, shows. Unless a row says otherwise, the figures come
+from ``signoff sim signoff/arlume.toml BENCH --corner C``: ``stab`` runs
+on the schematic netlists (``--schematic``; its loops are broken by the
+schematic core's device names), every other bench with the drawn core
+extracted. The pending key that keeps an open finding visible is named.
 
 .. list-table::
    :header-rows: 1
@@ -192,78 +193,87 @@ on their schematic netlists, and the pending key that keeps it visible.
      - The channel latches at start-up at tt and ss.
      - Fatal
      - Outer loop on VT, RB to VA, two-way bypasses released after VMID
-       and the loops. Built in revision 2, not in the channel.
-     - ``startup`` at tt on revision 2: stage 1 latches after the
-       release, X's common mode 25.8 mV off after 100 ms (design notes
-       7.4). Pending ``revision-2``, ``arlume:spec:startup``.
+       and the loops; CMFB loop without CX and stage 2 with a PMOS nulling
+       device (design notes 7.3, 7.4).
+     - ``startup --corner tt,ss,ff --at gain=0 --schematic``: no latch,
+       output common mode within 2 mV after 100 ms at every corner, but X
+       keeps its start-up value (8.1, 22.3 and -48.3 mV off) and YR does
+       not return to VN. Open: ``arlume:spec:startup``,
+       ``arlume:spec:x_settle``, ``latch-start``.
    * - S2
      - VMID settles after X's bypass has opened.
      - Serious
      - Start-up branch in vmid, twenty copies of the inverter, on while
-       the timer runs. Built in revision 2.
-     - ``startup`` at tt on revision 2: VMID within 4.5 mV from 2 ms.
-       Pending ``revision-2``.
+       the timer runs.
+     - ``startup`` at tt: VMID within 4.5 mV from 2 ms. Closed for VMID;
+       the release itself is S1.
    * - S3
      - A node held only through pseudo-resistors is frozen.
      - Serious
-     - No loop acts through a pseudo-resistor in revision 2. Frozen nodes
-       also leave ngspice without a reliable operating point.
-     - Design notes 7.1 and 7.2. Pending ``revision-2``.
+     - No loop acts through a pseudo-resistor. X and VA are still frozen
+       at their start-up values (S1).
+     - Design notes 7.1, 7.2 and 7.4. Open with S1.
    * - S4
      - The CMFB amplifier's current has no bound.
      - Serious
-     - Tail of two MND units on VN in revision 2 (1.5 to 2.4 nA over the
-       corners in a block bench).
-     - ``idd`` at tt on the revision-2 variants of design notes 7.3 before
-       the last one: 48 to 64 nA; the last variant was not run. Pending
-       ``revision-2``, ``arlume:spec:idd_hi``.
+     - Tail of one MND unit on VN, a copy of IREF at every corner.
+     - ``idd`` at tt, 0.5 V, 27 C: 63.6 nA in the 32 dB range (extracted
+       core). Closed.
    * - S5
      - The lower -3 dB point misses at ff, 70 C.
      - Serious
-     - RFB as a tee of 123 pairs' worth in revision 2.
-     - ``channel`` at ff on revision 2: 0.53 Hz (32 dB range), 0.14 Hz
-       (20 dB range). Pending ``arlume:spec:fl_hi``.
+     - RFB as a tee of 123 pairs' worth.
+     - ``channel --corner tt,ss,ff --at gain=1``: 0.0034, 1.6e-5 and
+       0.52 Hz. Closed.
    * - S6
      - No operating point at ss, and at ff in the 20 dB range.
      - Serious
-     - Three attempts recorded in design notes 7.1. ff converges on
-       revision 2, ss does not.
-     - Pending ``revision-2`` and every row at ss.
+     - ``bypass=0``, operating point to 1 mV and reltol 1e-3 (design notes
+       7.1, attempt 4).
+     - ``channel`` converges at tt, ss and ff in both ranges, psrr in all
+       20 samples. Closed for the operating point.
    * - S7
      - The common-mode loops have 28 to 41 degrees at tt.
      - Serious
-     - Slower replica and outer amplifiers, and VT coupled to stage 1's
-       outputs (design notes 7.3).
-     - ``stab`` at tt on revision 2: 103, 35, 90 and 73 deg
-       (differential, CMFB, outer, replica). Pending ``arlume:spec:pm_cmfb``.
+     - Slower replica and outer amplifiers, VT coupled to stage 1's
+       outputs, CMFB loop without CX and with a halved tail (design notes
+       7.3).
+     - ``stab --corner tt,ss,ff --at gain=0 --schematic``: CMFB 59, 77
+       and 75 deg; outer 91, 90 and 89 deg; replica 77, 93 and 86 deg.
+       Closed.
    * - G1
      - The pair's offset reaches the outputs times 1 + RFB/RB.
      - Fatal
-     - Not taken as planned: RFB/RB is 40, not 10, because X is frozen at
-       VA after start-up and must lie within 5 mV of its operating point
-       (design notes 7.2).
-     - ``psrr`` with 20 samples on revision 2: output offsets up to
-       160 mV differential. Pending ``revision-2``.
+     - RB is twelve pairs, a tenth of the tee's 123 pairs' worth; the tee's
+       shunt keeps X within 5 mV of VA (design notes 7.2).
+     - ``psrr --samples 20`` at tt: all 20 samples in regulation, output
+       offsets up to about 170 mV differential. ``channel``: x_va_mv 2.0,
+       0.25 and 0.97 mV at tt, ss and ff. Closed as planned; the offset
+       still depends on the pseudo-resistors' saturation.
    * - G2
      - The trim parts on VT do not follow VB.
      - Fatal
      - VT's capacitor returns to VB, and VT is also coupled to Y1 and Y2.
-     - ``function`` at tt on revision 2: 0.24 and 0.10 dB with ripple.
-       Pending ``revision-2``.
+     - ``function`` at tt: 0.10 dB of gain error with ripple in the 32 dB
+       range (extracted core). Closed.
    * - G3
      - The open bypass conducts more than RB at ff, 70 C.
      - Serious
      - Two stacked PMOS of ``L = 20`` with their well on the channel node.
-     - Not measured against RB at ff. Pending ``revision-2``.
+       The same fault was found at the output common-mode sense, whose
+       bypasses are now long and narrow (design notes 7.2).
+     - ``channel`` at ff: x_va_mv 0.97 mV. The bypass leakage against RB
+       is not measured alone.
    * - G4
      - The replica loop cannot follow the ripple edges.
      - Serious
      - 50 units of MIM from VDD to VB. The ramp then lifts VB to VDD, so
        VB has a start-up bypass to VN (design notes 7.4).
-     - ``function`` at tt on revision 2, as G2. Pending ``revision-2``.
+     - ``function`` at tt, as G2. Closed.
    * - G5
      - The VA servo's crossover spreads 1600 times.
      - Serious
      - Servo referenced to a diode-connected MPR unit, gain about 3, two
        pseudo-resistor pairs.
-     - ``stab`` at tt on revision 2: 150 deg. Pending ``revision-2``.
+     - ``stab``: 126 deg at tt; at ss and ff its loop gain stays under one
+       (peaks of -40 and -7 dB). Closed.

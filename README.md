@@ -6,25 +6,30 @@ logic rail (0.45 to 0.55 V, 0 to 70 C) that draws under 100 nA with its
 reference current. The input stage is a body-driven, inverter-based
 pseudo-differential pair of LVT devices: each input drives a PMOS gate and,
 through a MIM capacitor, the body of an NMOS in its own deep n-well. A
-replica-bias loop sets the NMOS gates from the reference current, and the
-replica's PMOS gate voltage is fed forward to set the stage's output common
-mode. The GAIN pin selects 32 dB (high) or 20 dB (low). The channel has no
-trim and no logic.
+replica-bias loop sets the NMOS gates (VB) from the reference current, the
+replica's PMOS gate voltage (VA) is fed forward to the pair's gates, and a
+slow outer loop trims the NMOS through a second gate (VT) so that stage 1's
+output common mode holds. The GAIN pin selects 32 dB (high) or 20 dB
+(low). The channel has no trim and no logic.
 
 ## 1. Block diagram
 
 ```
-          fbnet                         core                       stage2, cmfb
- INP --CIN 40u--+-- X1 --> MP1 gate, CB1 --> MN1 body -- Y1 --> MN3 -- OUTP --+-- 2 pF
+          fbnet                          core (drawn)                     stage2, cmfb
+ INP --CIN 40u--+-- X1 --> MP1 gate; CB1 --> MN1 body -- Y1 --> MN3 -- OUTP --+-- 2 pF
+                |          (MN1 = main part on VB + trim part on VT)          |
                 +--CF 1u------------------------------------------- OUTN     |
                 +--CBANK 3u--T-switch (GAIN low) ------------------ OUTN     |
-                +--RFB (20 LVT pairs) ----------------------------- OUTN     |
-                +--RB (1 LVT pair) --> XB <-- outer CM amplifier <-- CMC <---+-- CMFB
-                +--CS 6u --> S (VA) <-- S servo                               (VMID)
- INN  (mirror image: X2, Y2, MN4, OUTN, feedback to OUTP)
-
- IREF --> MND (VN) --> replica MPR/MNR and error amplifier --> VB (MN1, MN2, MNR gates)
- VDD  --> vmid (diode-connected LVT inverter) --> VMID
+                +--RFB: tee of LVT pairs, shunt to SB ------------- OUTN     |
+                +--RB (12 LVT pairs) + start-up bypass --> VA                 |
+                +--CS 6u --> VA (replica's PMOS gate) <-- servo (SB)          |
+ INN  (mirror image: X2, Y2, MN4, OUTN, feedback to OUTP)                     |
+                                                                             |
+ IREF --> MND (VN) --> replica MPR/MNR + error amplifier --> VB (50u from VDD)
+ CMFB amplifier (tail from VN) --> CMC (MP3/MP4 loads) <-- output CM sense <--+
+ outer CM amplifier (stage 2's current against IREF) --> VT (trim parts)
+ VDD  --> vmid (diode-connected LVT inverter, start-up branch) --> VMID
+ start-up timer (CST, copy of IREF) --> ST/STB: bypasses of RB, the servo, VB, CM sense
 ```
 
 Unit u is one `cap_mim_m3_1` of 16 um x 16 um, about 0.5 pF. The 32 dB
@@ -86,27 +91,31 @@ The channel is the subcircuit `arlume` in `spice/arlume.spice`.
 ## 4. Set-up and use
 
 The project needs the design tools of the machine on PATH (ngspice 45,
-xschem, the SKY130 PDK under `$PDK_ROOT`) and `signoff`, the project's
-sign-off command. Python 3 with numpy, scipy and pytest is installed by the
-CI script from `requirements.txt`.
+xschem, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`) and
+`signoff`, the project's sign-off command. Python 3 with numpy, scipy and
+pytest is installed by the CI script from `requirements.txt`.
 
-Simulate the whole channel on transistors and print the gain and both
--3 dB points (GAIN is hi or lo, CORNER is tt, ss or ff, VDD and T are
-optional):
+Simulate the whole channel on transistors, with the drawn core extracted,
+and print the gain and both -3 dB points (GAIN is hi or lo, CORNER is tt,
+ss or ff, VDD and T are optional):
 
     make channel GAIN=hi CORNER=ss VDD=0.45 T=0
 
-Run the tests, which are what CI runs (pytest, then `signoff run` on every
-configuration in `signoff/`, then the pending list):
+Run the tests, which are what CI runs (pytest, the drawn core, then
+`signoff run` on every configuration in `signoff/`, then the pending list):
 
     make test
 
 `make stab GAIN=lo` prints the phase margins of the differential, common
-mode feedback, outer common-mode and replica-bias loops and shows start-up
-on a 1 ms supply ramp. `make noise`, `make psrr`, `make mc` (the mismatch
-run with 100 samples) and `make gmin` (the gmin sensitivity run) do what
-they name. `make core`, `make lvs`, `make pex` and `make longrun` exit with
-an error until the drawn core and the model exist.
+mode feedback, outer common-mode and replica-bias loops. `make noise`,
+`make psrr` and `make gmin` (the gmin sensitivity run) do what they name.
+`make mc` runs 100 mismatch samples at tt in both ranges on the schematic
+netlists and prints one line a sample (gain, fH, fL, VT, YR, supply
+current, regulation). `make core` draws the core with Magic into
+`build/layout/core.gds`, `make lvs` and `make pex` run the sign-off's
+match and extraction on it, and `make picture` redraws
+`doc/core_layout.png`. `make longrun` exits with an error until the model
+exists.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that everything that failed stands in
@@ -117,10 +126,14 @@ off; SIGNOFF OPEN means that everything that failed stands in
 | path | contents |
 |---|---|
 | `cells/*.cir` | cell descriptions, one block a file, with the reason for each size |
-| `cells/*.sch` | xschem schematics generated from them by `tools/mksch.py` |
+| `cells/*.sch` | xschem schematics: generated from the `.cir` files by `tools/mksch.py`, except `core.sch`, drawn by hand |
+| `layout/core.tcl` | the Magic script that draws the core |
+| `doc/core_layout.png` | picture of the drawn core, made by `layout/picture.py` |
 | `spice/arlume.spice` | the channel, hand-written SPICE |
 | `benches/` | ngspice testbenches and the stability bench script |
 | `measure/` | measurement scripts used by the benches |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tools/` | schematic writer, RFB tee writer and the mismatch run |
+| `tests/` | unit tests and the planted layout fault |
+| `signoff/` | sign-off configurations (channel, drawn core), locked limits and the pending list |
 | `doc/design_notes.rst` | design failures met, with cause and fix |
 | `doc/design_review.rst` | review findings and the runs that cover them |
