@@ -392,3 +392,62 @@ operating point at every corner, but two things are still wrong:
   found.
 
 Still open, with the latched starts of the start-up row.
+
+7.5 Revision 2 at the three corners
+-----------------------------------
+
+``signoff run signoff/arlume.toml`` with the drawn core extracted (the
+stability bench on the schematic core) meets gain_hi, fh_hi, fl_hi,
+noise_hi, psrr_hi, idd_hi, idd_lo, x_at_va and every phase margin at tt,
+ss and ff; the README gives the figures. Still open:
+
+- fl_lo at ss: in the 20 dB range the gain rises from 20 dB at 100 Hz to
+  30 dB at 3 kHz with the extracted core, so the -3 dB points are read
+  around that peak (1695 Hz). The stability bench, on the schematic core,
+  gives the differential loop 60 deg there, and its margin follows the
+  output offset of the operating point (note 7.3). A wider T-switch (W = 4,
+  L = 0.5) was tried and did not remove it (1957 Hz), so the peak is the
+  loop's, not the switch's; it is not in the cell.
+- startup and x_settle (note 7.4).
+
+The transients are slow on the extracted core: a ``function`` run of
+0.2 s takes 20 to 35 minutes, about 200,000 time points, some 500 for each
+ripple edge, against a few minutes on the schematic netlists. ``function``
+and ``thd`` are allowed 60 minutes a run in ``signoff/arlume.toml``, and a
+whole ``signoff run`` takes about 50 minutes on eight cores.
+
+7.6 Mismatch
+------------
+
+``make mc`` (100 fixed-seed samples at tt in each range, schematic
+netlists, ``tools/mc.py --samples 100 --schematic``) left no sample out of
+regulation or without a value. Over the 100 samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 32 dB range
+     - 20 dB range
+   * - Gain at 10 Hz
+     - 31.84 to 31.90 dB
+     - 19.95 to 19.97 dB
+   * - Upper -3 dB point
+     - 204 to 269 Hz
+     - 885 to 1346 Hz
+   * - Lower -3 dB point
+     - 0.0023 to 0.0037 Hz
+     - 0.00058 to 0.00094 Hz
+   * - VT
+     - 0.233 to 0.245 V
+     - 0.233 to 0.245 V
+   * - YR (VN is 0.240 V)
+     - 0.224 to 0.255 V
+     - 0.224 to 0.255 V
+   * - Supply current
+     - 56.4 to 73.3 nA
+     - 56.6 to 77.9 nA
+
+The run judges operating points and a 12 ms transient from them; it does
+not start the samples from a ramp, so it says nothing about latching,
+which stays open with the start-up row (note 7.4).

@@ -37,42 +37,55 @@ range uses CIN/CF = 40 and the 20 dB range CIN/(CF + CBANK) = 10.
 
 ## 2. Results
 
-The table lists the figures of the specification's rows. Every figure comes
-from the schematic netlists (xschem, kit models) simulated by
-`signoff run signoff/arlume.toml`, whose benches are in `benches/`; the
-corner column gives the corner of each figure (tt: 27 C, 0.5 V; ss: 0 C,
-0.45 V; ff: 70 C, 0.55 V). "No value" means that the bench refused to
-print, because the operating point failed to converge or was out of
-regulation. Rows not met are listed with their reasons in
-`signoff/pending`.
+The table lists the figures of the specification's rows from
+`signoff run signoff/arlume.toml`, as `make test` runs it in CI. The drawn
+core is extracted (capacitance only) and simulated inside the channel with
+the schematic netlists of the other cells, except in the stability bench,
+which breaks loops inside the core and so runs the core's schematic. The
+corners are tt (27 C, 0.5 V), ss (0 C, 0.45 V) and ff (70 C, 0.55 V).
+"No value" means that the bench refused to print, because its operating
+point was out of regulation or its measurement found no settling. Rows not
+met are listed with their reasons in `signoff/pending`.
 
-| row | limit | tt | ss | ff | met |
-|---|---|---|---|---|---|
-| function_tt, gain error (both ranges) | at most 1 dB | 0.09 dB | | | yes |
-| function, gain error (both ranges) | at most 1 dB | 0.09 dB | no value | 0.86 dB (32 dB range), no value (20 dB range) | no |
-| gain_hi, 32 dB range at 10 Hz | 31 to 33 dB | 31.90 dB | no value | 31.19 dB | no |
-| fh_hi, upper -3 dB point | at least 150 Hz | 188 Hz | no value | 240 Hz | no |
-| fl_hi, lower -3 dB point, 32 dB range | at most 1 Hz | 0.021 Hz | no value | 4.3 Hz | no |
-| fl_lo, lower -3 dB point, 20 dB range | at most 1 Hz | 0.0053 Hz | no value | no value | no |
-| pm_diff, differential loop, 20 dB range | at least 45 deg | 105 deg | no value | no value | no |
-| pm_cmfb, CMFB loop | at least 45 deg | 36 deg | no value | no value | no |
-| pm_outer_cm, outer CM loop | at least 45 deg | 41 deg | no value | no value | no |
-| pm_replica, replica-bias loop | at least 45 deg | 28 deg | no value | no value | no |
-| startup, after a 1 ms ramp | at most 50 ms | no value | no value | no value | no |
-| noise_hi, 1 to 150 Hz, input-referred | at most 40 uVrms | 9.7 uVrms | no value | 21.2 uVrms | no |
-| psrr_hi at 100 Hz, worst of 20 samples | at least 35 dB | 51.8 dB | | | yes |
-| idd_hi at 0.5 V, 27 C | at most 100 nA | 55.1 nA | no value | no value | no |
-| idd_lo at 0.5 V, 27 C | at most 100 nA | 54.2 nA | no value | no value | no |
-| model_fh, model against transistors | at most 15% | not built | | | no |
-| noise_hi_stretch (stretch) | at most 25 uVrms | 9.7 uVrms | no value | 21.2 uVrms | no |
-| thd_hi, 5 mVpk at 10 Hz (stretch) | under 1% | 0.12% | | | yes |
-| x_at_va, X against VA at the operating point (project's own) | at most 5 mV | 0.006 mV (both ranges) | no value | 0.26 mV (32 dB range), no value (20 dB range) | no |
-| x_settle, X common mode after a 1 ms ramp (project's own) | at most 50 ms | no value | no value | no value | no |
+| row | limit | tt | ss | ff | netlist | met |
+|---|---|---|---|---|---|---|
+| function_tt, gain error (32 / 20 dB range) | at most 1 dB | 0.09 / 0.03 dB | | | extracted core | yes |
+| function, gain error (32 / 20 dB range) | at most 1 dB | 0.09 / 0.03 dB | 0.17 / 0.13 dB | see note | extracted core | see note |
+| gain_hi, 32 dB range at 10 Hz | 31 to 33 dB | 31.90 dB | 31.82 dB | 31.81 dB | extracted core | yes |
+| fh_hi, upper -3 dB point | at least 150 Hz | 226 Hz | 163 Hz | 285 Hz | extracted core | yes |
+| fl_hi, lower -3 dB point, 32 dB range | at most 1 Hz | 0.0034 Hz | 0.000016 Hz | 0.52 Hz | extracted core | yes |
+| fl_lo, lower -3 dB point, 20 dB range | at most 1 Hz | 0.00086 Hz | 1695 Hz (peak) | 0.13 Hz | extracted core | no |
+| pm_diff, differential loop, 20 dB range | at least 45 deg | 81 deg | 60 deg | 72 deg | schematic | yes |
+| pm_cmfb, CMFB loop | at least 45 deg | 59 deg | 77 deg | 75 deg | schematic | yes |
+| pm_outer_cm, outer CM loop | at least 45 deg | 91 deg | 90 deg | 89 deg | schematic | yes |
+| pm_replica, replica-bias loop | at least 45 deg | 77 deg | 93 deg | 86 deg | schematic | yes |
+| startup, after a 1 ms ramp | at most 50 ms | no value | no value | no value | extracted core | no |
+| noise_hi, 1 to 150 Hz, input-referred | at most 40 uVrms | 10.0 uVrms | 9.8 uVrms | 16.1 uVrms | extracted core | yes |
+| psrr_hi at 100 Hz, worst of 20 samples | at least 35 dB | 47.8 dB | | | extracted core | yes |
+| idd_hi at 0.5 V, 27 C | at most 100 nA | 62.5 nA | 70.8 nA | 64.5 nA | extracted core | yes |
+| idd_lo at 0.5 V, 27 C | at most 100 nA | 62.6 nA | 70.8 nA | 64.5 nA | extracted core | yes |
+| model_fh, model against transistors | at most 15% | not built | | | | no |
+| noise_hi_stretch (stretch) | at most 25 uVrms | 10.0 uVrms | 9.8 uVrms | 16.1 uVrms | extracted core | yes |
+| thd_hi, 5 mVpk at 10 Hz (stretch) | under 1% | see note | | | extracted core | see note |
+| x_at_va, X against VA at the operating point (project's own) | at most 5 mV | 2.0 mV | 0.26 mV | 0.97 mV | extracted core | yes |
+| x_settle, X common mode after a 1 ms ramp (project's own) | at most 50 ms | no value | no value | no value | extracted core | no |
+| body_fwd, core alone (signoff/core.toml) | at most 5 mV | 6e-6 mV | 2e-7 mV | 7e-4 mV | extracted core | yes |
 
-The last two rows are the project's own, in `signoff/arlume.toml`: they
-keep two cases of the design review (C2 and C1) as rows of the sign-off.
-The model and the extracted core are not built yet, so no figure comes from
-either.
+The function row at ff and the thd row come from 0.2 s and 0.3 s
+transients, which take 20 to over 40 minutes a run on the extracted core
+(design notes 7.5). In the run that gave this table, which did not allow
+them 60 minutes, they ran out of time and gave no value, so they are
+neither met nor missed here; `signoff/arlume.toml` now allows them 60
+minutes.
+
+The x_at_va and x_settle rows are the project's own, in
+`signoff/arlume.toml`: they keep two cases of the design review (C2 and C1)
+as rows of the sign-off. `signoff run signoff/core.toml` judges the drawn
+core alone: DRC, LVS against the hand-drawn schematic, extraction, the
+body_fwd row and the planted layout fault. The Verilog-A model is not built
+yet, so no figure comes from it.
+
+![drawn core](doc/core_layout.png)
 
 ## 3. Ports
 
