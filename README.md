@@ -50,7 +50,7 @@ met are listed with their reasons in `signoff/pending`.
 | row | limit | tt | ss | ff | netlist | met |
 |---|---|---|---|---|---|---|
 | function_tt, gain error (32 / 20 dB range) | at most 1 dB | 0.09 / 0.03 dB | | | extracted core | yes |
-| function, gain error (32 / 20 dB range) | at most 1 dB | 0.09 / 0.03 dB | 0.17 / 0.13 dB | see note | extracted core | see note |
+| function, gain error (32 / 20 dB range) | at most 1 dB | 0.09 / 0.03 dB | 0.17 / 0.13 dB | 0.18 / 0.06 dB | extracted core | yes |
 | gain_hi, 32 dB range at 10 Hz | 31 to 33 dB | 31.90 dB | 31.82 dB | 31.81 dB | extracted core | yes |
 | fh_hi, upper -3 dB point | at least 150 Hz | 226 Hz | 163 Hz | 285 Hz | extracted core | yes |
 | fl_hi, lower -3 dB point, 32 dB range | at most 1 Hz | 0.0034 Hz | 0.000016 Hz | 0.52 Hz | extracted core | yes |
@@ -71,12 +71,9 @@ met are listed with their reasons in `signoff/pending`.
 | x_settle, X common mode after a 1 ms ramp (project's own) | at most 50 ms | no value | no value | no value | extracted core | no |
 | body_fwd, core alone (signoff/core.toml) | at most 5 mV | 6e-6 mV | 2e-7 mV | 7e-4 mV | extracted core | yes |
 
-The function row at ff and the thd row come from 0.2 s and 0.3 s
-transients, which take 20 to over 40 minutes a run on the extracted core
-(design notes 7.5). In the run that gave this table, which did not allow
-them 60 minutes, they ran out of time and gave no value, so they are
-neither met nor missed here; `signoff/arlume.toml` now allows them 60
-minutes.
+The transients of function (0.2 s) and thd (0.3 s) take 20 to over 40
+minutes a run on the extracted core (design notes 7.5), so
+`signoff/arlume.toml` allows them 60 minutes.
 
 The x_at_va and x_settle rows are the project's own, in
 `signoff/arlume.toml`: they keep two cases of the design review (C2 and C1)
