@@ -413,8 +413,8 @@ ss and ff; the README gives the figures. Still open:
 The transients are slow on the extracted core: a ``function`` run of
 0.2 s takes 20 to 35 minutes, about 200,000 time points, some 500 for each
 ripple edge, against a few minutes on the schematic netlists. ``function``
-and ``thd`` are allowed 60 minutes a run in ``signoff/arlume.toml``, and a
-whole ``signoff run`` takes about 50 minutes on eight cores.
+and ``thd`` are allowed 60 minutes a run in ``signoff/arlume.toml``. ``.ci/run`` on a fresh clone
+took 59 minutes on eight cores, the thd run alone about 45 minutes.
 
 7.6 Mismatch
 ------------

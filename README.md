@@ -66,14 +66,15 @@ met are listed with their reasons in `signoff/pending`.
 | idd_lo at 0.5 V, 27 C | at most 100 nA | 62.6 nA | 70.8 nA | 64.5 nA | extracted core | yes |
 | model_fh, model against transistors | at most 15% | not built | | | | no |
 | noise_hi_stretch (stretch) | at most 25 uVrms | 10.0 uVrms | 9.8 uVrms | 16.1 uVrms | extracted core | yes |
-| thd_hi, 5 mVpk at 10 Hz (stretch) | under 1% | see note | | | extracted core | see note |
+| thd_hi, 5 mVpk at 10 Hz (stretch) | under 1% | 0.10% | | | extracted core | yes |
 | x_at_va, X against VA at the operating point (project's own) | at most 5 mV | 2.0 mV | 0.26 mV | 0.97 mV | extracted core | yes |
 | x_settle, X common mode after a 1 ms ramp (project's own) | at most 50 ms | no value | no value | no value | extracted core | no |
 | body_fwd, core alone (signoff/core.toml) | at most 5 mV | 6e-6 mV | 2e-7 mV | 7e-4 mV | extracted core | yes |
 
 The transients of function (0.2 s) and thd (0.3 s) take 20 to over 40
 minutes a run on the extracted core (design notes 7.5), so
-`signoff/arlume.toml` allows them 60 minutes.
+`signoff/arlume.toml` allows them 60 minutes, and `.ci/run` took 59
+minutes on eight cores in the run that gave this table.
 
 The x_at_va and x_settle rows are the project's own, in
 `signoff/arlume.toml`: they keep two cases of the design review (C2 and C1)
