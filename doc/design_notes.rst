@@ -414,7 +414,7 @@ The transients are slow on the extracted core: a ``function`` run of
 0.2 s takes 20 to 35 minutes, about 200,000 time points, some 500 for each
 ripple edge, against a few minutes on the schematic netlists. ``function``
 and ``thd`` are allowed 60 minutes a run in ``signoff/arlume.toml``. ``.ci/run`` on a fresh clone
-took 59 minutes on eight cores, the thd run alone about 45 minutes.
+took 59 minutes on eight cores, the thd run alone about 40 minutes.
 
 7.6 Mismatch
 ------------
