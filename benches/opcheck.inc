@@ -13,9 +13,10 @@ let opbad = opbad + (abs(v(xdut.xcore.yr) - v(iref)) gt 0.02)
 let opbad = opbad + (abs(v(xdut.xcore.vb) - v(iref)) gt 0.03)
 let opbad = opbad + (abs(v(xdut.x1) - v(xdut.va)) gt 0.03)
 let opbad = opbad + (abs(v(xdut.x2) - v(xdut.va)) gt 0.03)
-* The pair's offset reaches the outputs about 40 to 100 times, so a
-* mismatch sample may hold each output far from VMID: the check is on the
-* output common mode, and each output must stay off the rails.
+* The pair's offset reaches the outputs about eleven times, more where the
+* pseudo-resistors saturate, so a mismatch sample may hold each output far
+* from VMID: the check is on the output common mode, and each output must
+* stay off the rails.
 let opbad = opbad + (abs((v(outp) + v(outn))/2 - v(vmid)) gt 0.03)
 let opbad = opbad + (v(outp) lt 0.03) + (v(outp) gt opvdd - 0.03)
 let opbad = opbad + (v(outn) lt 0.03) + (v(outn) gt opvdd - 0.03)

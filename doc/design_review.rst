@@ -217,8 +217,9 @@ extracted. The pending key that keeps an open finding visible is named.
      - The CMFB amplifier's current has no bound.
      - Serious
      - Tail of one MND unit on VN, a copy of IREF at every corner.
-     - ``idd`` at tt, 0.5 V, 27 C: 63.6 nA in the 32 dB range (extracted
-       core). Closed.
+     - ``idd`` at 0.5 V, 27 C in the CI run (``signoff run``, extracted
+       core): 62.5, 70.8 and 64.5 nA at tt, ss and ff in the 32 dB range.
+       Closed.
    * - S5
      - The lower -3 dB point misses at ff, 70 C.
      - Serious
@@ -246,8 +247,9 @@ extracted. The pending key that keeps an open finding visible is named.
      - Fatal
      - RB is twelve pairs, a tenth of the tee's 123 pairs' worth; the tee's
        shunt keeps X within 5 mV of VA (design notes 7.2).
-     - ``psrr --samples 20`` at tt: all 20 samples in regulation, output
-       offsets up to about 170 mV differential. ``channel``: x_va_mv 2.0,
+     - ``psrr`` with 20 samples at tt in the CI run (``signoff run``,
+       extracted core): all 20 samples in regulation, output offsets up to
+       140 mV differential. ``channel``: x_va_mv 2.0,
        0.25 and 0.97 mV at tt, ss and ff. Closed as planned; the offset
        still depends on the pseudo-resistors' saturation.
    * - G2
