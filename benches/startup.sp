@@ -2,11 +2,17 @@
 .include spice/arlume.spice
 .include benches/fixture.inc
 .param gain=0
-.param ramp=1
+.param ramp=1 ripple=1
 
 * 1 ms ramp in series with 20 mV square ripple at 1 kHz
 vramp vdd  vrip pwl(0 {(1-ramp)*vdd} 1m {vdd})
-vrip  vrip 0    pulse({-0.01*ramp} {0.01*ramp} 0.5m 1u 1u 499u 1m)
+vrip  vrip 0    pulse({-0.01*ripple} {0.01*ripple} 0.5m 1u 1u 499u 1m)
+
+* latched states, from the first cut's ramps; all zero on the ramp, which
+* starts from zero anyway
+.param latch=0 xic=0 yic=0 oic=0 tic=0
+.ic v(xdut.x1)={xic} v(xdut.x2)={xic} v(xdut.y1)={yic} v(xdut.y2)={yic}
+.ic v(outp)={oic} v(outn)={oic} v(xdut.xcore.str)={tic}
 
 * electrodes at rest
 vsp  sp body 0
@@ -20,6 +26,7 @@ vsn  sn body 0
 optran 1 1 1 0 0 0
 * targets at the full supply, ramp source at its final value
 alterparam ramp=0
+alterparam ripple=0
 reset
 * The operating point is converged to 1 mV (vntol) and reltol 1e-3. The
 * teraohm nodes (X, VA and the pseudo-resistors' inner nodes) rest on
@@ -62,6 +69,7 @@ end
 * ramp only when the targets are known
 if $opok = 1
   alterparam ramp=1
+  alterparam ripple=1
   reset
   save v(vmid) v(iref) v(xdut.xcore.vb) v(xdut.xcore.yr) v(xdut.va) v(xdut.x1) v(xdut.x2) v(xdut.vt) v(xdut.cmc) v(outp) v(outn) v(xdut.xcore.b1) v(xdut.xcore.b2)
   tran 20u 100m
@@ -77,6 +85,48 @@ if $opok = 1
   let b1   = v(xdut.xcore.b1)
   let b2   = v(xdut.xcore.b2)
   write startup.raw vmid vn vb yr va xcm vt cmc ocm b1 b2
+end
+
+* latched starts at the full supply with ripple and the timer re-armed:
+* X 25 mV below VA with stage 1 high and the outputs at VSS, then X 25 mV
+* above VA with stage 1 low and the outputs at VDD
+if $opok = 1
+  let opva = {$opplot}.va
+  let vfull = {$opplot}.opvdd
+  let xlow = opva - 0.025
+  let xhigh = opva + 0.025
+  foreach state 1 2
+    alterparam ramp=0
+    alterparam ripple=1
+    alterparam tic=$&vfull
+    if $state = 1
+      set name = low
+      alterparam xic=$&xlow
+      alterparam yic=$&vfull
+      alterparam oic=0
+    else
+      set name = high
+      alterparam xic=$&xhigh
+      alterparam yic=0
+      alterparam oic=$&vfull
+    end
+    reset
+    option vntol=1e-3 itl1=500
+    save v(vmid) v(iref) v(xdut.xcore.vb) v(xdut.xcore.yr) v(xdut.va) v(xdut.x1) v(xdut.x2) v(xdut.vt) v(xdut.cmc) v(outp) v(outn) v(xdut.xcore.b1) v(xdut.xcore.b2)
+    tran 20u 100m
+    let vmid = v(vmid)
+    let vn   = v(iref)
+    let vb   = v(xdut.xcore.vb)
+    let yr   = v(xdut.xcore.yr)
+    let va   = v(xdut.va)
+    let xcm  = (v(xdut.x1) + v(xdut.x2))/2
+    let vt   = v(xdut.vt)
+    let cmc  = v(xdut.cmc)
+    let ocm  = (v(outp) + v(outn))/2
+    let b1   = v(xdut.xcore.b1)
+    let b2   = v(xdut.xcore.b2)
+    write latch_{$name}.raw vmid vn vb yr va xcm vt cmc ocm b1 b2
+  end
 end
 .endc
 .end

@@ -32,9 +32,9 @@ XMOA2 VT VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 nf=1 ; MND copy at ab
 
 * start-up bypasses of the sense pseudo-resistors
 XMSC1N CM ST OUTP VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 nf=1 ; long and narrow: its off leakage stays under the sense pairs' current, which sets CM
-XMSC1P CM STB OUTP CM sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MSC1N
+XMSC1P CM STB OUTP OUTP sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MSC1N, well on the output so that STB does not couple into CM
 XMSC2N CM ST OUTN VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 nf=1 ; matches MSC1N
-XMSC2P CM STB OUTN CM sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MSC1P
+XMSC2P CM STB OUTN OUTN sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MSC1P
 
 * wire loads
 CWCM CM VSS 20f ; wire load estimate

@@ -5,6 +5,7 @@
 import argparse
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -82,17 +83,31 @@ def node_times(op_path, tran_path, window, tolerance):
     return times
 
 
-def settling(op_path, tran_path, window, tolerance):
+def slowest(times, nodes):
+    """Latest settling time of the nodes in ms, or the first reason one has none."""
+    judged = list(times) if nodes is None else list(nodes)
+    missing = [node for node in judged if node not in times]
+    if missing:
+        raise MeasureError(f"no node {missing[0]} in the operating-point file")
+    failed = [times[node] for node in judged if isinstance(times[node], MeasureError)]
+    return failed[0] if failed else 1e3 * max(times[node] for node in judged)
+
+
+def settling(op_path, tran_path, window, tolerance, latched=()):
     """Each figure in ms, or the first reason it has no value."""
     times = node_times(op_path, tran_path, window, tolerance)
-    figures = {}
-    for figure, nodes in FIGURES.items():
-        judged = list(times) if nodes is None else list(nodes)
-        missing = [node for node in judged if node not in times]
-        if missing:
-            raise MeasureError(f"no node {missing[0]} in the operating-point file")
-        failed = [times[node] for node in judged if isinstance(times[node], MeasureError)]
-        figures[figure] = failed[0] if failed else 1e3 * max(times[node] for node in judged)
+    figures = {figure: slowest(times, nodes) for figure, nodes in FIGURES.items()}
+
+    # starts from a latched state: every node, the slowest record sets the figure
+    if latched:
+        results = []
+        for path in latched:
+            result = slowest(node_times(op_path, path, window, tolerance), None)
+            if isinstance(result, MeasureError):
+                result = MeasureError(f"{Path(path).name}: {result}")
+            results.append(result)
+        failed = [result for result in results if isinstance(result, MeasureError)]
+        figures["latch_ms"] = failed[0] if failed else max(results)
     return figures
 
 
@@ -128,6 +143,8 @@ def main(argv=None):
                         help="averaging window, one ripple period (default 1 ms)")
     parser.add_argument("--tolerance", metavar="VOLTS", type=float, default=5e-3,
                         help="band around each operating point (default 5 mV)")
+    parser.add_argument("--latched", metavar="TRANRAWFILE", nargs="+", default=[],
+                        help="records started from latched states, judged into latch_ms")
     parser.add_argument("--table", action="store_true",
                         help="print each node's offset over time instead of the figure")
     args = parser.parse_args(argv)
@@ -139,7 +156,7 @@ def main(argv=None):
             return 1
         return 0
     return run(parser.prog, lambda: settling(args.oprawfile, args.tranrawfile,
-                                             args.window, args.tolerance))
+                                             args.window, args.tolerance, args.latched))
 
 
 if __name__ == "__main__":

@@ -86,3 +86,39 @@ def test_node_missing_from_record(tmp_path):
     write(tran, [Plot("tran", "Transient Analysis", {"time": TIME, "vmid": TIME})])
 
     assert measure(op, tran) == (1, {})
+
+
+# ---- Latched starts ---------------------------------------------------------
+
+def latched(tmp_path, name, vmid, xcm):
+    path = tmp_path / name
+    write(path, [Plot("tran", "Transient Analysis", {"time": TIME, "vmid": vmid, "xcm": xcm})])
+    return path
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_latched_record_sets_latch(tmp_path, order):
+    op, tran = files(tmp_path, settle(0.25, 0.0, 1e-3), settle(0.05, 0.20, 1e-3))
+    records = [latched(tmp_path, "low.raw", settle(0.25, 0.0, 1e-3), settle(0.05, 0.02, 2e-3)),
+               latched(tmp_path, "high.raw", settle(0.25, 0.0, 1e-3), settle(0.05, 0.20, 6e-3))]
+    status, figures = measure(op, tran, "--latched", *[records[index] for index in order])
+
+    assert status == 0
+    assert figures["latch_ms"] == pytest.approx(6 * np.log(30) + LAG, abs=0.1)
+    assert figures["startup_ms"] == pytest.approx(np.log(50) + LAG, abs=0.1)
+
+
+def test_latched_record_stuck_has_no_latch(tmp_path):
+    op, tran = files(tmp_path, settle(0.25, 0.0, 1e-3), settle(0.05, 0.20, 1e-3))
+    stuck = latched(tmp_path, "low.raw", settle(0.25, 0.0, 1e-3), np.full(len(TIME), 0.03))
+    status, figures = measure(op, tran, "--latched", stuck)
+
+    assert status == 1
+    assert "latch_ms" not in figures
+    assert set(figures) == {"startup_ms", "x_settle_ms"}
+
+
+def test_latched_record_missing_fails(tmp_path):
+    op, tran = files(tmp_path, settle(0.25, 0.0, 1e-3), settle(0.05, 0.20, 1e-3))
+
+    assert measure(op, tran, "--latched", tmp_path / "none.raw") == (1, {})
