@@ -18,12 +18,15 @@ array set count {
     MSV           3
     MSD           1
     MSV5          1
+    MTD           1
+    MTS           1
     RB_PAIRS     12
-    RS_PAIRS      2
+    RS_PAIRS      1
     CB            5
     CS            6
     CBR           2
     CY            2
+    CYR           4
     CVB          50
     CVT           2
     CST           6
@@ -41,12 +44,15 @@ array set kind {
     n2x4      {n     2      4    0}
     p1x6      {p     1.4    6    0}
     n1x1      {n     1      1    0}
+    n2x1      {n     2      1    0}
+    p2x1      {p     2      1    0}
     n2x05     {n     2      0.5  0}
     p2x05     {p     2      0.5  0}
     n042x1    {n     0.42   1    0}
     p042x1    {p     0.42   1    0}
     n042x4    {n     0.42   4    0}
     n042x8    {n     0.42   8    0}
+    n042x16   {n     0.42   16   0}
     p042x4    {p     0.42   4    0}
     p042x20   {p     0.42   20   0}
     pr        {p     0.42   20   1}
@@ -228,28 +234,31 @@ device MPR   p1x6  YR   VA   VDD VDD
 device MNRM  n2x4  YR   VB   VSS BR
 device MNRT  n2x4  YR   VB   VSS BR
 device MEA1  n042x8  VB  VN  VSS VSS
-device MEA2  n042x8  PG  YR  VSS VSS
+device MEA2  n042x8  PG  YR  EAN VSS
 device MEA3  p042x20 PG  PG  VDD VDD
 device MEA4  p042x20 VB  PG  VDD VDD
-device MSV1  n2x4  SB   VN   VSS VSS
-device MSV2  n2x4  PS   VB   VSS VSS
-device MSV3  p1x6  PS   PS   VDD VDD
-device MSV4  p1x6  SB   PS   VDD VDD
+device MEA2E n042x4  EAN STB VSS VSS
 device MSD   p1x6  SB   SB   VDD VDD
 device MSV5  n2x4  SB   VN   VSS VSS
-device MST   n042x8  STR VN  VSS VSS
-device MIP   p042x4  STB STR VDD VDD
+device MSV4  p1x6  SB   SB   SVE VDD
+device MSV1  n2x4  SB   VN   SVN VSS
+device MSV4E p2x1  SVE  STB  VDD VDD
+device MSV1E n2x1  SVN  ST   VSS VSS
+device MTD   p1x6  TR   TR   VDD VDD
+device MTS   n2x4  TR   VN   VSS VSS
+device MST   n042x16 STR VN  VSS VSS
+device MIP   p042x4  STB TR  VDD VDD
 device MIN   n042x4  STB STR VSS VSS
 device MBP   p042x1  ST  STB VDD VDD
 device MBN   n042x1  ST  STB VSS VSS
 device MSX1N n1x1    X1  ST  VA  VSS
-device MSX1P p042x20 X1  STB SX1 X1
-device MSX1Q p042x20 SX1 STB VA  X1
+device MSX1P p042x20 X1  STB SX1 SB
+device MSX1Q p042x20 SX1 STB VA  SB
 device MSX2N n1x1    X2  ST  VA  VSS
-device MSX2P p042x20 X2  STB SX2 X2
-device MSX2Q p042x20 SX2 STB VA  X2
+device MSX2P p042x20 X2  STB SX2 SB
+device MSX2Q p042x20 SX2 STB VA  SB
 device MSSN  n1x1    VA  ST  SB  VSS
-device MSSP  p042x20 VA  STB SB  VA
+device MSSP  p042x20 VA  STB SB  SB
 device MSBN  n2x05   VB  ST  VN  VSS
 device MSBP  p2x05   VB  STB VN  VDD
 
@@ -291,6 +300,7 @@ array set plates {
     CVT {VT VB}
     CY1 {VT Y1}
     CY2 {VT Y2}
+    CYR {YR VB}
     CST {VDD STR}
 }
 
@@ -414,20 +424,19 @@ proc columns_for {total rows} {
     return [expr {($total + $rows - 1) / $rows}]
 }
 
-# servo pseudo-resistor and the start-up devices
+# SB to VA pseudo-resistor and the start-up devices
 set chain {}
 for {set k 1} {$k <= $count(RS_PAIRS)} {incr k} {lappend chain MRS${k}A MRS${k}B}
 lappend chain MRBRA MRBRB
 for {set i 0} {$i < [llength $chain]} {incr i $count(PR_PER_ROW)} {
     plain_row bare "" [lrange $chain $i [expr {$i + $count(PR_PER_ROW) - 1}]]
 }
-plain_row ptap VSS {MST MIN MBN MSX1N MSSN MSX2N MSBN}
-plain_row nwell VDD {MIP MBP MSBP}
+plain_row ptap VSS {MST MIN MBN MSX1N MSSN MSX2N MSBN MSV1E MEA2E}
+plain_row nwell VDD {MIP MBP MSBP MSV4E}
 
-# PMOS bypasses, each stack in the well of its channel
-plain_row nwell X1 {MSX1P MSX1Q}
-plain_row nwell VA {MSSP}
-plain_row nwell X2 {MSX2Q MSX2P}
+# The bypass PMOS share one well on SB, because a well on X1, X2 or VA
+# would couple their gates' swing at release into that held node.
+plain_row nwell SB {MSX1P MSX1Q MSSP MSX2Q MSX2P}
 
 # error amplifier
 set total [expr {2 * $count(MEA)}]
@@ -436,13 +445,13 @@ matched_rows ptap VSS n042x8 [centroid 1 $total 2.0 1 \
 matched_rows nwell VDD p042x20 [centroid 1 $total 2.0 1 \
     [list [list MEA3 $count(MEA) 0] [list MEA4 $count(MEA) 0]]]
 
-# reference and servo
+# reference, its start-up boost and the timer's threshold
 set groups [list [list MND $count(MND) 0] [list MSV1 $count(MSV) 0] \
-    [list MSV2 $count(MSV) 0] [list MSV5 $count(MSV5) 0]]
-set total [expr {$count(MND) + 2 * $count(MSV) + $count(MSV5)}]
+    [list MSV5 $count(MSV5) 0] [list MTS $count(MTS) 0]]
+set total [expr {$count(MND) + $count(MSV) + $count(MSV5) + $count(MTS)}]
 matched_rows ptap VSS n2x4 [centroid 1 $total 5.2 1 $groups]
-set groups [list [list MSV3 $count(MSV) 0] [list MSV4 $count(MSV) 0] [list MSD $count(MSD) 0]]
-set total [expr {2 * $count(MSV) + $count(MSD)}]
+set groups [list [list MSV4 $count(MSV) 0] [list MSD $count(MSD) 0] [list MTD $count(MTD) 0]]
+set total [expr {$count(MSV) + $count(MSD) + $count(MTD)}]
 matched_rows nwell VDD p1x6 [centroid 1 $total 7.2 1 $groups]
 
 # NMOS of the pair and the replica, each in its own deep n-well
@@ -477,7 +486,7 @@ foreach side {1 2} {
 set caps {}
 foreach {name number class} [list CB1 $count(CB) 0 CB2 $count(CB) 0 CS1 $count(CS) 0 \
         CS2 $count(CS) 0 CY1 $count(CY) 0 CY2 $count(CY) 0 CBR $count(CBR) 0 \
-        CVT $count(CVT) 1 CST $count(CST) 1 \
+        CVT $count(CVT) 1 CYR $count(CYR) 1 CST $count(CST) 1 \
         CVB $count(CVB) 2] {
     lappend caps [list $name $number $class]
     incr cap_total $number
