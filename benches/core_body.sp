@@ -13,7 +13,7 @@ cref  vdd iref 1p
 xload1 vss y1 vss vss sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=15 m=15
 xload2 vss y2 vss vss sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=15 m=15
 
-* The servo holds VB at VN, so VT follows VN in place of the common-mode loop.
+* The replica holds VB near VN, so VT follows VN in place of the common-mode loop.
 evt  vt 0 iref 0 1
 
 * start-up over

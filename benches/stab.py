@@ -27,7 +27,6 @@ BREAKS = {
     "cmfb":    ("xstage2", "CMC", "CMCL", None, 0,  "pm_cmfb_deg"),
     "outer":   ("xcore",   "VT",  "VTL",  None, 0,  "pm_outer_cm_deg"),
     "replica": ("xcore",   "VB",  "VBR",  None, 0,  "pm_replica_deg"),
-    "servo":   ("xcore",   "SB",  "SBR",  None, 0,  "pm_servo_deg"),
 }
 
 SWEEP = "dec 20 1m 1meg"
@@ -45,12 +44,11 @@ def block(text, name):
 
 
 def open_core(core):
-    """The core with the replica gates (VBR) and the servo's pseudo-R end (SBR)
-    split from the nets that drive them."""
+    """The core with the replica gates (VBR) split from VB, which drives them."""
     lines = core.splitlines()
     header = lines[0].split()
     header[1] = "core_open"
-    lines[0] = " ".join(header + ["VB", "VBR", "SBR"])
+    lines[0] = " ".join(header + ["VB", "VBR"])
     found = set()
     for index, line in enumerate(lines):
         fields = line.split()
@@ -59,12 +57,9 @@ def open_core(core):
         if fields[0].upper() in ("XMNRM", "XMNRT") and fields[2] == "VB":
             fields[2] = "VBR"
             found.add("VBR")
-        elif fields[0].upper() == "XMRS1A":
-            fields[1:5] = ["SBR" if net == "SB" else net for net in fields[1:5]]
-            found.add("SBR")
         lines[index] = " ".join(fields)
-    if found != {"VBR", "SBR"}:
-        raise MeasureError("core has no XMNRM/XMNRT gate on VB or no XMRS1A on SB")
+    if found != {"VBR"}:
+        raise MeasureError("core has no XMNRM/XMNRT gate on VB")
     return "\n".join(lines) + "\n"
 
 
@@ -79,14 +74,14 @@ def open_channel(top):
         nets = fields[1:-1]
         cell = fields[-1]
         for loop_name, (instance, net, loaded, side2, sign, _) in BREAKS.items():
-            if name != instance or loop_name in ("cm", "replica", "servo"):
+            if name != instance or loop_name in ("cm", "replica"):
                 continue
             nets = [loaded if n == net else n for n in nets]
             if side2:
                 nets = [side2 + "C" if n == side2 else n for n in nets]
         if name == "xcore":
             cell = "core_open"
-            nets += ["VB", "VBR", "SBR"]
+            nets += ["VB", "VBR"]
         body.append(" ".join([fields[0]] + nets + [cell]))
 
     probes = [
@@ -100,8 +95,6 @@ def open_channel(top):
         "iouter 0   VT dc 0 ac {ib_outer}",
         "vreplica VBR VB dc 0 ac {va_replica}",
         "ireplica 0   VB dc 0 ac {ib_replica}",
-        "vservo SBR SB dc 0 ac {va_servo}",
-        "iservo 0   SB dc 0 ac {ib_servo}",
     ]
     header = block(top, "arlume").splitlines()[0].replace(" arlume ", " arlume_open ", 1)
     return "\n".join([header] + body + probes + [".ends"]) + "\n"
@@ -112,11 +105,11 @@ def open_channel(top):
 # ----------------------------------------------------------------------
 
 PROBE = {"diff": "x", "cm": "x", "cmfb": "cmfb", "outer": "outer",
-         "replica": "replica", "servo": "servo"}
+         "replica": "replica"}
 LOADED = {"diff": "x1c", "cm": "x1c", "cmfb": "cmcl", "outer": "vtl",
-          "replica": "vbr", "servo": "sbr"}
+          "replica": "vbr"}
 SOURCE = {"diff": "vx1", "cm": "vx1", "cmfb": "vcmfb", "outer": "vouter",
-          "replica": "vreplica", "servo": "vservo"}
+          "replica": "vreplica"}
 
 
 def deck(header, cells, gain):
@@ -176,7 +169,7 @@ def main():
         return 1
 
     try:
-        # The replica and servo loops close inside the core, so they are
+        # The replica loop closes inside the core, so it is
         # broken by the schematic core's device names: every loop here runs
         # on the schematic core, also when the channel lists the drawn one.
         schematic = (ROOT / "build" / "netlist" / "core.spice").read_text()
@@ -198,12 +191,6 @@ def main():
                 figures[figure] = peak_db(ratio) if name == "cm" else \
                     phase_margin(frequency, ratio)
             except MeasureError as error:
-                # The servo is all but frozen at ss: a loop gain under one
-                # everywhere has no margin to print, and is stable.
-                if name == "servo" and peak_db(ratio) < 0:
-                    figures.pop(figure, None)
-                    figures["servo_peak_db"] = peak_db(ratio)
-                    continue
                 print(f"stab: {figure}: {error}", file=sys.stderr)
                 figures[figure] = None
     except MeasureError as error:

@@ -15,7 +15,8 @@ array set count {
     MNRM          5
     MNRT          5
     MEA           1
-    MSV           3
+    MSV4          3
+    MSV1          4
     MSD           1
     MSV5          1
     MTD           1
@@ -44,8 +45,6 @@ array set kind {
     n2x4      {n     2      4    0}
     p1x6      {p     1.4    6    0}
     n1x1      {n     1      1    0}
-    n2x1      {n     2      1    0}
-    p2x1      {p     2      1    0}
     n2x05     {n     2      0.5  0}
     p2x05     {p     2      0.5  0}
     n042x1    {n     0.42   1    0}
@@ -240,10 +239,8 @@ device MEA4  p042x20 VB  PG  VDD VDD
 device MEA2E n042x4  EAN STB VSS VSS
 device MSD   p1x6  SB   SB   VDD VDD
 device MSV5  n2x4  SB   VN   VSS VSS
-device MSV4  p1x6  SB   SB   SVE VDD
-device MSV1  n2x4  SB   VN   SVN VSS
-device MSV4E p2x1  SVE  STB  VDD VDD
-device MSV1E n2x1  SVN  ST   VSS VSS
+device MSV4  p1x6  SB   SB   VDD VDD
+device MSV1  n2x4  SB   VN   VSS VSS
 device MTD   p1x6  TR   TR   VDD VDD
 device MTS   n2x4  TR   VN   VSS VSS
 device MST   n042x16 STR VN  VSS VSS
@@ -431,8 +428,8 @@ lappend chain MRBRA MRBRB
 for {set i 0} {$i < [llength $chain]} {incr i $count(PR_PER_ROW)} {
     plain_row bare "" [lrange $chain $i [expr {$i + $count(PR_PER_ROW) - 1}]]
 }
-plain_row ptap VSS {MST MIN MBN MSX1N MSSN MSX2N MSBN MSV1E MEA2E}
-plain_row nwell VDD {MIP MBP MSBP MSV4E}
+plain_row ptap VSS {MST MIN MBN MSX1N MSSN MSX2N MSBN MEA2E}
+plain_row nwell VDD {MIP MBP MSBP}
 
 # The bypass PMOS share one well on SB, because a well on X1, X2 or VA
 # would couple their gates' swing at release into that held node.
@@ -445,13 +442,13 @@ matched_rows ptap VSS n042x8 [centroid 1 $total 2.0 1 \
 matched_rows nwell VDD p042x20 [centroid 1 $total 2.0 1 \
     [list [list MEA3 $count(MEA) 0] [list MEA4 $count(MEA) 0]]]
 
-# reference, its start-up boost and the timer's threshold
-set groups [list [list MND $count(MND) 0] [list MSV1 $count(MSV) 0] \
+# VA reference and the timer's threshold
+set groups [list [list MND $count(MND) 0] [list MSV1 $count(MSV1) 0] \
     [list MSV5 $count(MSV5) 0] [list MTS $count(MTS) 0]]
-set total [expr {$count(MND) + $count(MSV) + $count(MSV5) + $count(MTS)}]
+set total [expr {$count(MND) + $count(MSV1) + $count(MSV5) + $count(MTS)}]
 matched_rows ptap VSS n2x4 [centroid 1 $total 5.2 1 $groups]
-set groups [list [list MSV4 $count(MSV) 0] [list MSD $count(MSD) 0] [list MTD $count(MTD) 0]]
-set total [expr {$count(MSV) + $count(MSD) + $count(MTD)}]
+set groups [list [list MSV4 $count(MSV4) 0] [list MSD $count(MSD) 0] [list MTD $count(MTD) 0]]
+set total [expr {$count(MSV4) + $count(MSD) + $count(MTD)}]
 matched_rows nwell VDD p1x6 [centroid 1 $total 7.2 1 $groups]
 
 # NMOS of the pair and the replica, each in its own deep n-well
