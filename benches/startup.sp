@@ -87,15 +87,16 @@ if $opok = 1
   write startup.raw vmid vn vb yr va xcm vt cmc ocm b1 b2
 end
 
-* latched starts at the full supply with ripple and the timer re-armed:
+* latched starts at the full supply with ripple and the timer re-armed,
+* 60 ms each against the 50 ms of the row:
 * X 25 mV below VA with stage 1 high and the outputs at VSS, then X 25 mV
 * above VA with stage 1 low and the outputs at VDD
 if $opok = 1
-  let opva = {$opplot}.va
-  let vfull = {$opplot}.opvdd
-  let xlow = opva - 0.025
-  let xhigh = opva + 0.025
   foreach state 1 2
+    * each tran leaves a new plot current, so the targets are read again
+    let vfull = {$opplot}.opvdd
+    let xlow = {$opplot}.va - 0.025
+    let xhigh = {$opplot}.va + 0.025
     alterparam ramp=0
     alterparam ripple=1
     alterparam tic=$&vfull
@@ -113,7 +114,7 @@ if $opok = 1
     reset
     option vntol=1e-3 itl1=500
     save v(vmid) v(iref) v(xdut.xcore.vb) v(xdut.xcore.yr) v(xdut.va) v(xdut.x1) v(xdut.x2) v(xdut.vt) v(xdut.cmc) v(outp) v(outn) v(xdut.xcore.b1) v(xdut.xcore.b2)
-    tran 20u 100m
+    tran 20u 60m
     let vmid = v(vmid)
     let vn   = v(iref)
     let vb   = v(xdut.xcore.vb)

@@ -214,14 +214,14 @@ schematic); at ss the run has no operating point (note 5.1).
 6.2 Transient fallback of the operating point
 ---------------------------------------------
 
-When Newton iteration, gmin stepping and source stepping all fail, ngspice
-45 runs a 10 us transient and takes its last point as the operating point.
-In the last CI run before the fix (``signoff run``, schematic) the
-fallback finished in five runs: ``function`` at ff in the 20 dB range,
-``idd`` (27 C, 0.5 V) at ff in the 20 dB range and at ss in the 32 dB
-range, and ``startup`` at ss and ff. Each point ended out of regulation, and only that check kept it from
-giving a figure. A fallback point inside the regulation window would have
-given a figure from an unsettled circuit.
+When Newton iteration, gmin stepping and source stepping all fail, ngspice 45
+runs a 10 us transient and takes its last point as the operating point. In the
+last CI run before the fix (``signoff run``, schematic) the fallback finished
+in five runs: ``function`` at ff in the 20 dB range, ``idd`` (27 C, 0.5 V) at
+ff in the 20 dB range and at ss in the 32 dB range, and ``startup`` at ss and
+ff. Each point ended out of regulation, and only that check kept it from giving
+a figure. A fallback point inside the regulation window would have given a
+figure from an unsettled circuit.
 
 Fix: every bench, and the stability bench's deck, turns the fallback off
 with ``optran 1 1 1 0 0 0`` before its first ``op``, so an operating point
@@ -233,7 +233,8 @@ that stepping cannot solve stops the run with no value.
 Revision 2 of the plan is the channel of this tree. Its cells hold: the
 pair's NMOS split into a main part on VB and a trim part on VT, RB from X
 to VA, VB's feed-forward capacitor of 50 units from VDD, a
-diode-referenced VA servo with two pseudo-resistor pairs, a buffered
+VA reference of four PMOS diode units on five sink units (note 7.7), one
+pseudo-resistor pair from it to VA, a buffered
 start-up timer, two-way start-up bypasses, a vmid start-up branch and the
 CMFB amplifier with a tail copied from VN. The core is drawn (Magic Tcl,
 ``layout/core.tcl``) and the channel's benches simulate it extracted.
@@ -391,7 +392,7 @@ operating point at every corner, but two things are still wrong:
   where the error amplifier should pull it down; the reason is not yet
   found.
 
-Still open, with the latched starts of the start-up row.
+Note 7.7 continues with the causes of both.
 
 7.5 Revision 2 at the three corners
 -----------------------------------
@@ -413,8 +414,9 @@ ss and ff; the README gives the figures. Still open:
 The transients are slow on the extracted core: a ``function`` run of
 0.2 s takes 20 to 35 minutes, about 200,000 time points, some 500 for each
 ripple edge, against a few minutes on the schematic netlists. ``function``
-and ``thd`` are allowed 60 minutes a run in ``signoff/arlume.toml``. ``.ci/run`` on a fresh clone
-took 59 minutes on eight cores, the thd run alone about 40 minutes.
+and ``thd`` are allowed 60 minutes a run in ``signoff/arlume.toml``.
+``.ci/run`` on a fresh clone took 59 minutes on eight cores, the thd run
+alone about 40 minutes.
 
 7.6 Mismatch
 ------------
@@ -451,3 +453,78 @@ regulation or without a value. Over the 100 samples:
 The run judges operating points and a 12 ms transient from them; it does
 not start the samples from a ramp, so it says nothing about latching,
 which stays open with the start-up row (note 7.4).
+
+7.7 Start-up against the operating point
+----------------------------------------
+
+The start-up bench judges the 1 ms means of the bias nodes after the ramp
+against the operating point, with the 20 mV ripple on the rail. Four causes
+kept them apart after note 7.4, found in one-off decks on the channel at
+tt (copies of the ``startup`` run with nodes added to the record).
+
+1. The replica's output swung with the ripple. The feed-forward of VB
+   matches the PMOS and NMOS steps to about 1% at tt, and YR, a node of a
+   few hundred femtofarads, integrated the remaining 56 pA for each half
+   period: it swung between 0.03 and 0.32 V every millisecond. The error
+   amplifier's input is exponential, so it answered the mean of
+   exp(YR), not of YR: VB settled 4 to 9 mV off and the mean of YR 110 mV
+   below VN. CYR (four MIM units from YR to VB) now makes the replica a
+   Miller stage. Its AC conductance holds YR within about 4 mV, and the
+   replica loop crosses at the error amplifier's transconductance over
+   CYR.
+2. Charge of the bypass gates reached frozen nodes at the release. The
+   PMOS bypasses had their wells on X, VA and the sensed common mode, so
+   STB's full-rail step coupled about 70 fF of gate capacitance into them:
+   VA rose 4.7 mV, X 2.7 mV, and the output common mode fell 10 mV at tt
+   (no ripple). Their wells are now on SB in the core and on the outputs in
+   the CMFB, and the output common mode ends within 1 mV.
+3. The servo rectified the ripple. It compared a copy of VB's current
+   with VN's, and VB carries the rail's steps by design, so the current
+   into SB swung 1.7 times each half period; with X and VA on SB through
+   the bypasses SB slewed and its mean moved 10 mV at tt and 23 mV at ss.
+   Its gain of about 20 also turned the millivolts between VB and VN during
+   start-up into tens of millivolts on VA. SB is now an open-loop
+   reference (note 7.8), and VA is within 3 mV of SB during start-up at
+   tt.
+4. The error amplifier fought the VB bypass. During start-up the replica
+   is off balance and the amplifier pushed up to 9 nA into VB, which the
+   bypass passed into VN; at ff VN stood 37 to 47 mV high for 4 ms, which
+   moved every copy of IREF, advanced the timer to 2.2 ms and pulled SB
+   40 mV low. A series PMOS in the mirror's output and a clamp of PG
+   (``L = 4``) were tried: both leak at ff, 70 C, the clamp so much that
+   the operating point left regulation (VB 23 mV below VN). MEA2E now
+   opens the amplifier's sensing branch while STB is low, and VN stays
+   within 1 mV.
+
+The timer's inverter switched at 0.15 V at ss, 0.26 V at tt and 0.34 V at
+ff, so the release came at 28, 13 and 2.2 ms. Its PMOS is now a current
+source from a one-unit reference (MTD, MTS), which puts the threshold near
+VN + 25 mV at every corner, and MST is twice as long: the release comes at
+24.4 ms at tt and 22.6 ms at ss. The vmid start-up branch has forty copies,
+so VMID is within 7 mV at 10 ms at ss.
+
+A long VB bypass (``W = 0.42``, ``L = 4``), meant to let VB keep the
+ripple during start-up, left VB 88 mV high at 20 ms at ss, and the channel
+latched after the release. It is not in the core.
+
+7.8 VA reference
+----------------
+
+SB is a PMOS diode of four units (MSD and MSV4) on a sink of five VN units
+(MSV5 and MSV1), always on. Four diode units drive X1, X2 and VA (about 60 pF)
+through the bypasses and follow the ripple without slewing. The fifth sink unit
+makes up what the sinks lose at ss, where SB sits 50 mV above VSS: with four,
+VB sat 4.7 mV under VN at ss (about 15% less current in the pair) and fH in the
+32 dB range fell to 155 Hz (``channel --schematic``). A start-up boost switched
+at the rails was tried first; its PMOS switch (``W = 2``, ``L = 1``) leaked
+0.39 nA at ff, 70 C, so the replica carried 55% of its copy and fH fell to 157
+Hz at ff, and a longer switch (``L = 2``) dropped too much at ss, where SB then
+started 16 mV low.
+
+The operating point's VA is set by femtoamps: the junctions of the NMOS
+bypasses leak 1.25 fA each to VSS at tt, and the one pseudo-resistor pair
+from SB to VA (two before) carries that with a few millivolts. The
+transient keeps the value of the start-up instead, so the start-up bench
+compares a node that is frozen after the release with a value that it
+would reach in hours.
+

@@ -22,14 +22,14 @@ output common mode holds. The GAIN pin selects 32 dB (high) or 20 dB
                 +--CBANK 3u--T-switch (GAIN low) ------------------ OUTN     |
                 +--RFB: tee of LVT pairs, shunt to SB ------------- OUTN     |
                 +--RB (12 LVT pairs) + start-up bypass --> VA                 |
-                +--CS 6u --> VA (replica's PMOS gate) <-- servo (SB)          |
+                +--CS 6u --> VA (replica's PMOS gate) <-- reference (SB)      |
  INN  (mirror image: X2, Y2, MN4, OUTN, feedback to OUTP)                     |
                                                                              |
- IREF --> MND (VN) --> replica MPR/MNR + error amplifier --> VB (50u from VDD)
+ IREF --> MND (VN) --> replica MPR/MNR (CYR 4u) + error amplifier --> VB (50u from VDD)
  CMFB amplifier (tail from VN) --> CMC (MP3/MP4 loads) <-- output CM sense <--+
  outer CM amplifier (stage 2's current against IREF) --> VT (trim parts)
  VDD  --> vmid (diode-connected LVT inverter, start-up branch) --> VMID
- start-up timer (CST, copy of IREF) --> ST/STB: bypasses of RB, the servo, VB, CM sense
+ start-up timer (CST, copy of IREF) --> ST/STB: bypasses of RB, RS, VB, CM sense
 ```
 
 Unit u is one `cap_mim_m3_1` of 16 um x 16 um, about 0.5 pF. The 32 dB
