@@ -25,7 +25,8 @@ let s_a  = v(xdut.va)
 let b_a  = (v(xdut.xcore.b1) + v(xdut.xcore.b2))/2
 let vb_a = v(xdut.xcore.vb)
 set opbase = "$curplot"
-ac dec 40 0.01 10
+* from 1 uHz: at ss, 0 C the lower corner is near 20 uHz
+ac dec 20 1e-6 100
 let g = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 meas ac g10_a find g at=10
 let edge = g10_a - 3
@@ -49,7 +50,7 @@ if $opok = 1
   echo "body_shift_mv = $&b_shift_mv"
   echo "vb_shift_mv = $&vb_shift_mv"
 end
-ac dec 40 0.01 10
+ac dec 20 1e-6 100
 let g = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 meas ac g10_b find g at=10
 let edge = g10_b - 3

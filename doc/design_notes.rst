@@ -404,11 +404,8 @@ ss and ff; the README gives the figures. Still open:
 
 - fl_lo at ss: in the 20 dB range the gain rises from 20 dB at 100 Hz to
   30 dB at 3 kHz with the extracted core, so the -3 dB points are read
-  around that peak (1695 Hz). The stability bench, on the schematic core,
-  gives the differential loop 60 deg there, and its margin follows the
-  output offset of the operating point (note 7.3). A wider T-switch (W = 4,
-  L = 0.5) was tried and did not remove it (1957 Hz), so the peak is the
-  loop's, not the switch's; it is not in the cell.
+  around that peak (1695 Hz). Note 7.10 gives the cause, which is the
+  bank's T-switch, and the three attempts on it.
 - startup and x_settle (note 7.4).
 
 The transients are slow on the extracted core: a ``function`` run of
@@ -528,3 +525,129 @@ transient keeps the value of the start-up instead, so the start-up bench
 compares a node that is frozen after the release with a value that it
 would reach in hours.
 
+7.9 VMID at the release
+-----------------------
+
+VMID carries the reference electrode and, through the electrodes, both CIN;
+X is frozen once its bypass opens, so any step of VMID at or after the
+release stays on X. Two faults of the vmid start-up branch, found on the
+stand-alone cell (``.op`` with the branch on and off) and in ``startup``
+runs at tt with the ripple off:
+
+1. The branch's PMOS enable was driven from STB, which the timer lets rise
+   over about 2 ms, and its NMOS enable from ST, which falls in
+   microseconds. During the release the NMOS half was alone on VMID, which
+   rose 66 mV; through the electrodes and CIN X rose 36 to 42 mV while its
+   bypass was half open, and kept part of it.
+2. Once off, the enables (``W = 8``, ``L = 0.5``) still leaked through the
+   forty branch copies: VMID with the branch on against off moved 3.5 mV
+   at tt, 0.3 mV at ss and 26.5 mV at ff, and X took that after the
+   release.
+
+Both enables now come from ST, the PMOS one through a local inverter
+(MVIP, MVIN), so the two halves open within 20 us of each other. The
+branch's gates are switched rather than tied: while ST is high they sit
+on VMID (MGPN, MGPP, MGNN, MGNP), after it at the rails (MGPU, MGND), so
+each branch device is off in series with its enable. The enables are
+``W = 16``, ``L = 2``: the on-state drop of the PMOS one is 1.1 mV at tt
+and 6 mV at ff, and the branch moves VMID by 0.8 mV (tt), 0.2 mV (ss) and
+5.1 mV (ff) between on and off (stand-alone ``.op``, schematic).
+
+The operating point's VA sits 2.7 mV (tt), 1.1 mV (ss) and 1.7 mV (ff)
+below SB: the junctions of the NMOS bypasses leak to VSS through the RS
+pair (note 7.8). That is left as it is.
+
+7.10 Lower -3 dB point at ss in the 20 dB range
+-----------------------------------------------
+
+In the 20 dB range at ss (0 C, 0.45 V) the differential gain is 20 dB up
+to 10 Hz, rises to 28 dB at 200 Hz and peaks at 29 dB at 3.2 kHz
+(``signoff sim signoff/arlume.toml channel --corner ss --at gain=0
+--schematic``); the -3 dB points are read around the peak, fl 1802 Hz and
+fH 4295 Hz. The cause is the bank's series switch: its transmission gate
+sits at the output common mode, 0.204 V (operating point of that run),
+with 0.45 V of supply, so its NMOS has 0.25 V of gate drive and its PMOS
+0.20 V, both well below threshold at 0 C. Its resistance, near 2 GOhm, meets the bank's 1.5 pF
+near 50 Hz, and above that the bank drops out and the gain goes towards
+the 32 dB range's.
+
+Three attempts, each on the schematic netlists at ss in the 20 dB range:
+
+1. The T-switch at ``W = 4``, ``L = 0.5``: fl 1957 Hz.
+2. The T-switch at ``W = 10``, ``L = 0.5``: fl 2607 Hz. The switch's
+   resistance falls, but the bank's corner is still in the band and the
+   peak at a few kilohertz grows.
+3. The bank split into two halves of six units in series (X to KA, KB to
+   the output), with an NMOS switch between KA and KB and a second one
+   from KB to VSS for the 32 dB range, both at VSS potential so that the
+   gate has the whole supply, and a pseudo-resistor pair holding KA at
+   VSS. At ss the band from 0.1 to 100 Hz was flat at 20 dB, but the off
+   grounding switch (LVT, ``W = 1``, ``L = 0.5``) shunts the undriven
+   middle node: 66 GOhm at tt and 3 GOhm at ff, 70 C for a millivolt
+   across it. Below the corner that it makes with the halves' 6 pF the
+   bank drops out and the gain rises to 32 dB: at tt a shelf of 31.7 dB
+   from 0.01 to 0.03 Hz (fl read 0.0032 Hz, fH 0.117 Hz), at ff 25.3 dB
+   at 10 Hz. A standard-threshold switch (``W = 0.42``, ``L = 8``) is
+   still only 83 GOhm at ff, 70 C (stand-alone ``.op``), not the half a
+   teraohm that would put the shelf under the input's corner. The split
+   bank is not in the cell.
+
+The T-switch of ``W = 1``, ``L = 1`` stays, and fl_lo stays listed with
+its best figure. Not tried yet: the series devices as dynamic-threshold
+transistors (each body on its own gate, the NMOS in a deep n-well), which
+adds the body's forward bias to the gate drive when on and reverse-biases
+it when off.
+
+
+7.11 Supply current at ss, 27 C
+-------------------------------
+
+The ``idd`` bench runs every corner's transistors at 27 C and 0.5 V. At
+ss there it read 112.2 nA against the 100 nA of the row
+(``signoff sim signoff/arlume.toml idd --corner ss --at gain=0
+--schematic``), against 72.4 nA at tt and 72.8 nA at ff. Per-device
+currents from a copy of that run's deck (``.op``, ``show m : id``): each
+pair PMOS carried 30.9 nA against 16.6 nA at tt, the replica's MPR
+11.7 nA against 6.7 nA.
+
+Cause: the operating point's VA sat 31 mV below SB (0.105 V against
+0.137 V). The junctions of the NMOS bypasses on VA and X leak to VSS,
+and the one pseudo-resistor pair from SB to VA (note 7.8) carries that
+leak only with tens of millivolts at ss, 27 C, where the slow PMOS's
+current at a given voltage is lowest and the junctions leak some ten
+times more than at 0 C. The pair's PMOS then have that much more gate
+drive than the reference meant.
+
+Fix: RS is eight pairs in parallel (MRS1A and MRS1B ``mult=8``; eight
+units each in the drawing). At ss, 27 C VA is 8 mV below SB and the
+channel draws 88.8 nA; sixteen pairs gave 86.4 nA, so eight were kept. X
+still sits 11.7 mV below VA there: its leak goes through RB, whose
+size G1 sets. tt and ff read 71.7 and 72.7 nA (same command, all three
+corners). The drawing's DRC and LVS pass (``make lvs``, ``signoff run
+signoff/core.toml --only drc``).
+
+7.13 Off bypass of RB at ff, 70 C
+---------------------------------
+
+Revision 2 of the plan asks that RB's bypass, once open, conduct under a
+tenth of RB at ff, 70 C. Measured alone in a one-off ``.op`` of the
+devices (the core's MSX1N, MSX1P and MSX1Q against RB's twelve pairs, X
+and VA at the ``startup`` operating point's 0.4535 V, 0.55 V supply, ST
+low, STB high): the PMOS pair conducts 1.45 times RB with 1 mV across
+it and 1.26 to 1.70 times with 10 mV; the NMOS passes only its
+junctions' 10 fA to VSS. X sits 0.1 V under VDD at ff, so the PMOS gate
+at VDD is only 0.1 V past its source. RB's effective value at ff is then
+about 0.4 of its drawn one, and the pair's offset reaches the outputs
+about 25 times there instead of 11.
+
+Tried in the same deck: the PMOS wells on VDD instead of SB (0.7 to 1.5
+times RB), and standard-threshold PMOS (0.011 times RB off, but with the
+NMOS they pass only 0.29 pA at 1 mV on at ff, 3.4 GOhm against 14 MOhm
+now, so X would not settle in the start-up). Neither is in the cell.
+
+Not tried yet: the NMOS bypasses alone, in a p-well on SB inside their
+own deep n-well. With the body at SB instead of VSS the NMOS loses its
+body effect, which at ff is the 0.45 V between its source and VSS, so it
+conducts on with its 0.1 V of gate drive; off, its gate is 0.45 V under
+its source. Its junctions would also sit at zero bias, which takes the
+leak of note 7.11 off X and VA. Listed as ``bypass-off``.

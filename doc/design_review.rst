@@ -69,11 +69,12 @@ The table gives the first review's findings in its own numbering.
      - ngspice's gmin swamps the pseudo-resistors.
      - Serious
      - ``gmin=1e-16`` in the [spice] options of every bench.
-     - ``make gmin`` (bench ``gmin``, schematic, 32 dB range), gmin 1e-16
-       against 1e-17: at tt X moves 0.30 uV, S 0.31 uV, VB 0.22 uV, the
-       bodies under 0.1 nV and the lower -3 dB point 0.03%; at ff X 30 nV,
-       S 29 nV, VB 23 nV and the lower -3 dB point under 0.001%. ss gives no
-       value (no operating point converges at ss), so the target exits 1.
+     - ``signoff sim signoff/arlume.toml gmin --corner tt,ss,ff --at
+       gain=1 --schematic`` (the runs of ``make gmin``), gmin 1e-16
+       against 1e-17: at tt X moves 25 uV, VA 2.6 uV, VB 1.8 uV and the
+       lower -3 dB point 0.006%; at ss X 0.16 mV, VA 0.11 mV, VB 0.08 mV
+       and the lower -3 dB point 0.23%; at ff X 0.8 uV and the lower
+       -3 dB point under 0.001%. The bodies move under 0.1 nV. Closed.
    * - R6
      - An outer loop acting on the replica's target pushes mismatch into
        the replica.
@@ -264,8 +265,19 @@ extracted. The pending key that keeps an open finding visible is named.
      - Two stacked PMOS of ``L = 20`` with their well on the channel node.
        The same fault was found at the output common-mode sense, whose
        bypasses are now long and narrow (design notes 7.2).
-     - ``channel`` at ff: x_va_mv 0.97 mV. The bypass leakage against RB
-       is not measured alone.
+     - Measured alone in a one-off ``.op`` of the devices at ff, 70 C,
+       0.55 V (X and VA at the operating point's 0.4535 V, 1 mV and
+       10 mV apart, bypass off, against RB's twelve pairs): the off
+       PMOS pair conducts 1.45 times RB at 1 mV (1.26 to 1.70 times at
+       10 mV); the off NMOS passes only its junctions' 10 fA to VSS. The
+       PMOS is off by only 0.1 V of gate drive there, since X sits
+       0.1 V under VDD. Standard-threshold PMOS would conduct 0.011
+       times RB off, but on they and the NMOS pass only 0.29 pA at 1 mV
+       at ff (3.4 GOhm against 14 MOhm now), too slow for the start-up.
+       Open, listed as ``bypass-off``; the fix not yet tried is an NMOS
+       bypass alone, in a p-well on SB inside a deep n-well, which takes
+       the body effect off its gate drive at ff and the junction leak
+       off X and VA (design notes 7.13).
    * - G4
      - The replica loop cannot follow the ripple edges.
      - Serious
@@ -275,7 +287,98 @@ extracted. The pending key that keeps an open finding visible is named.
    * - G5
      - The VA servo's crossover spreads 1600 times.
      - Serious
-     - Servo referenced to a diode-connected MPR unit, gain about 3, two
-       pseudo-resistor pairs.
-     - ``stab``: 126 deg at tt; at ss and ff its loop gain stays under one
-       (peaks of -40 and -7 dB). Closed.
+     - Not taken as planned. A servo was built first (referenced to a
+       diode-connected MPR unit, gain about 3), but it compared a copy of
+       VB's current, which carries the rail's ripple by design, and
+       rectified the ripple into SB by 10 mV at tt and 23 mV at ss
+       (design notes 7.7). SB is now an open-loop reference: a PMOS
+       diode of four units on five VN sink units, always on, with RS
+       (eight pseudo-resistor pairs in parallel) to VA (design notes 7.8
+       and 7.11). With no loop there is no crossover to spread.
+     - ``startup --corner tt --at gain=0 --schematic``: VA within 1.5 mV
+       of its operating point from 5 ms to 100 ms. ``idd`` at ss, 27 C:
+       88.8 nA (schematic). Closed.
+
+5. Crossings
+============
+
+The locked corners move the transistors, the supply, the temperature and
+the passives together. ``make crossings`` runs the corners of
+``crossings/crossings.toml`` once, off CI, on the schematic netlists:
+
+- ``ss_cold_low``: ss transistors, 0 C, 0.45 V, passives typical;
+- ``ff_hot_low``: ff transistors, 70 C, 0.45 V, passives typical;
+- ``ss_rc_low``: ss transistors, 0 C, 0.45 V, resistors and capacitors
+  low;
+- ``ff_rc_high``: ff transistors, 70 C, 0.55 V, resistors and capacitors
+  high.
+
+The blocks have no benches of their own; each block's shortest benches
+are the channel's ``idd`` (an operating point and a 12 ms transient),
+``gmin`` (two operating points and their ``.ac``) and ``stab`` (each loop
+broken in turn), run at the first two. The channel bench runs at all
+four in both ranges. ``idd`` runs at 27 C and 0.5 V at every corner, as
+its row says, so there only the process differs. Each line below is the
+command's output for that corner (``signoff sim crossings/crossings.toml
+BENCH --corner C --at gain=G --schematic``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 44 28
+
+   * - Bench
+     - Corner
+     - Figures
+     - Rows
+   * - ``idd``, 20 dB range
+     - ``ss_cold_low``
+     - 88.6 nA
+     - idd met (at most 100 nA)
+   * - ``idd``, 20 dB range
+     - ``ff_hot_low``
+     - 72.6 nA
+     - idd met
+   * - ``gmin``, 20 dB range
+     - ``ss_cold_low``
+     - gmin 1e-16 against 1e-17: X 0.15 mV, VA 0.11 mV, VB 0.075 mV,
+       lower -3 dB point 5.1 uHz, moved 0.53%
+     - no row; see below
+   * - ``gmin``, 20 dB range
+     - ``ff_hot_low``
+     - X 0.5 uV, VA 0.1 uV; lower -3 dB point 0.154 Hz, moved under
+       0.001%
+     - no row
+   * - ``stab``, 20 dB range
+     - ``ss_cold_low``
+     - differential 58.7 deg, CMFB 75.8 deg, outer 88.7 deg, replica
+       113.1 deg, common-mode path peak -10.3 dB
+     - all met (at least 45 deg)
+   * - ``stab``, 20 dB range
+     - ``ff_hot_low``
+     - differential 67.6 deg, CMFB 67.1 deg, outer 89.5 deg, replica
+       107.7 deg, peak -9.4 dB
+     - all met
+   * - ``channel``, 32 dB range
+     - all four
+     - gain 31.71 to 31.84 dB; fH 199.7 Hz (``ss_cold_low``) to 334.1 Hz;
+       fL up to 0.597 Hz (``ff_hot_low``); X within 2.37 mV of VA
+     - gain_hi, fh_hi, fl_hi, x_at_va met
+   * - ``channel``, 20 dB range
+     - ``ff_hot_low``, ``ff_rc_high``
+     - gain 19.92 and 19.95 dB; fL 0.154 and 0.102 Hz; fH 1853 and
+       1705 Hz
+     - fl_lo met
+   * - ``channel``, 20 dB range
+     - ``ss_cold_low``, ``ss_rc_low``
+     - gain 20.08 and 20.06 dB read at the peak; fL 1926 and 1960 Hz
+     - fl_lo missed, as at the locked ss corner (design notes 7.10);
+       listed with ``arlume:spec:fl_lo``
+
+Found at the crossings and mended: the ``gmin`` bench swept from 0.01 Hz,
+so at ss, 0 C in the 20 dB range, where the lower -3 dB point is a few
+microhertz, it found no -3 dB point and gave no value. It sweeps from
+1 uHz now; ``make gmin`` at tt, ss and ff in the 32 dB range gives the
+figures of R5. The supply current at ss, 27 C was found over its row
+while these runs were set up, at the locked ss corner as well (design
+notes 7.11), and mended before them. No other block stopped working or
+missed a row at the crossings.

@@ -23,6 +23,7 @@ array set count {
     MTS           1
     RB_PAIRS     12
     RS_PAIRS      1
+    RS_PARALLEL   8
     CB            5
     CS            6
     CBR           2
@@ -282,8 +283,10 @@ set pairs $count(RS_PAIRS)
 for {set k 1} {$k <= $pairs} {incr k} {
     set upper [expr {$k == 1 ? "SB" : "RS[expr {2 * $k - 2}]"}]
     set lower [expr {$k == $pairs ? "VA" : "RS[expr {2 * $k}]"}]
-    pseudo MRS${k}A RS[expr {2 * $k - 1}] $upper
-    pseudo MRS${k}B RS[expr {2 * $k - 1}] $lower
+    for {set j 1} {$j <= $count(RS_PARALLEL)} {incr j} {
+        pseudo MRS${k}A$j RS[expr {2 * $k - 1}] $upper
+        pseudo MRS${k}B$j RS[expr {2 * $k - 1}] $lower
+    }
 }
 
 # capacitors: top plate, bottom plate
@@ -423,7 +426,9 @@ proc columns_for {total rows} {
 
 # SB to VA pseudo-resistor and the start-up devices
 set chain {}
-for {set k 1} {$k <= $count(RS_PAIRS)} {incr k} {lappend chain MRS${k}A MRS${k}B}
+for {set k 1} {$k <= $count(RS_PAIRS)} {incr k} {
+    for {set j 1} {$j <= $count(RS_PARALLEL)} {incr j} {lappend chain MRS${k}A$j MRS${k}B$j}
+}
 lappend chain MRBRA MRBRB
 for {set i 0} {$i < [llength $chain]} {incr i $count(PR_PER_ROW)} {
     plain_row bare "" [lrange $chain $i [expr {$i + $count(PR_PER_ROW) - 1}]]

@@ -7,6 +7,6 @@
 xcore   VDD VSS X1 X2 Y1 Y2 IREF IREF VA VT ST STB SB core
 xstage2 VDD VSS Y1 Y2 OUTP OUTN CMC                   stage2
 xcmfb   VDD VSS OUTP OUTN VMID IREF CMC VT ST STB     cmfb
-xvmid   VDD VSS VMID ST STB                           vmid
+xvmid   VDD VSS VMID ST                               vmid
 xfbnet  VDD VSS INP INN X1 X2 OUTP OUTN GAIN VMID SB  fbnet
 .ends
