@@ -36,6 +36,12 @@ XMSC1P CM STB OUTP OUTP sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; as MSC1N,
 XMSC2N CM ST OUTN VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 nf=1 ; matches MSC1N
 XMSC2P CM STB OUTN OUTN sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MSC1P
 
+* start-up short of the outputs: the pair's offset drives the outputs apart
+* while X is held at VA, and the sense's bypasses alone cannot hold them, so
+* CM stored a mean of clipped outputs at the release (design notes 7.15)
+XMSON OUTP ST OUTN VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ; some MOhm at ss against the GOhm of stage 2's outputs
+XMSOP OUTP STB OUTN VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ; as MSON, for outputs near VDD at ff
+
 * wire loads
 CWCM CM VSS 20f ; wire load estimate
 CWCC CMC VSS 30f ; wire load estimate

@@ -618,13 +618,14 @@ current at a given voltage is lowest and the junctions leak some ten
 times more than at 0 C. The pair's PMOS then have that much more gate
 drive than the reference meant.
 
-Fix: RS is eight pairs in parallel (MRS1A and MRS1B ``mult=8``; eight
-units each in the drawing). At ss, 27 C VA is 8 mV below SB and the
+First fix: RS is eight pairs in parallel (MRS1A and MRS1B ``mult=8``;
+eight units each in the drawing). At ss, 27 C VA is 8 mV below SB and the
 channel draws 88.8 nA; sixteen pairs gave 86.4 nA, so eight were kept. X
 still sits 11.7 mV below VA there: its leak goes through RB, whose
 size G1 sets. tt and ff read 71.7 and 72.7 nA (same command, all three
 corners). The drawing's DRC and LVS pass (``make lvs``, ``signoff run
-signoff/core.toml --only drc``).
+signoff/core.toml --only drc``). The bypasses' move into a p-well on SB
+(note 7.13) then took the leak itself off X and VA: 69.6 nA at ss, 27 C.
 
 7.13 Off bypass of RB at ff, 70 C
 ---------------------------------
@@ -645,9 +646,88 @@ times RB), and standard-threshold PMOS (0.011 times RB off, but with the
 NMOS they pass only 0.29 pA at 1 mV on at ff, 3.4 GOhm against 14 MOhm
 now, so X would not settle in the start-up). Neither is in the cell.
 
-Not tried yet: the NMOS bypasses alone, in a p-well on SB inside their
-own deep n-well. With the body at SB instead of VSS the NMOS loses its
-body effect, which at ff is the 0.45 V between its source and VSS, so it
-conducts on with its 0.1 V of gate drive; off, its gate is 0.45 V under
-its source. Its junctions would also sit at zero bias, which takes the
-leak of note 7.11 off X and VA. Listed as ``bypass-off``.
+Fix, the third attempt: the NMOS bypasses alone (MSX1N, MSX2N and MSSN,
+``W = 4``, ``L = 1``), in a p-well on SB inside their own deep n-well on
+VDD; the PMOS bypasses of RB are gone, MSSP stays in parallel with RS.
+With the body at SB instead of VSS the NMOS loses its body effect, which
+at ff is the 0.45 V between its source and VSS, so it conducts on with
+its 0.1 V of gate drive; off, its gate is 0.45 V under its source. In the
+same deck, with 1 mV across it, it conducts 85 MOhm on at ff, 70 C,
+6.5 MOhm at tt and 0.5 MOhm at ss, and off at ff it passes 0.012 of RB's
+current. Its junctions now sit at zero bias, so the leak of note 7.11 is
+gone as well: at ss, 27 C X sits at VA and the channel draws 69.6 nA
+(``signoff sim signoff/arlume.toml idd --corner tt,ss,ff --at gain=0
+--schematic``; 69.9 nA at tt and 72.4 nA at ff). Off at tt the NMOS
+passes 2.5 times RB's current at 1 mV, but there RB itself carries only
+0.14 fA at 1 mV, and every node of the loop rests on junction currents of
+that size; the plan's bound is at ff, 70 C, where RB is lowest.
+
+The drawing has a new row in a deep n-well on VDD for the three NMOS.
+The junction of that p-well with its deep n-well is reverse-biased and
+leaks into SB, which carries 2.5 nA, so unlike the pair's p-wells it
+has no drawn diode. DRC and LVS pass (``make lvs``, ``signoff run
+signoff/core.toml --only drc``).
+
+7.14 Start-up at ff: the transient does not finish
+--------------------------------------------------
+
+At ff (70 C, 0.55 V) the ``startup`` run does not get through its 100 ms
+ramp. With the PMOS bypasses of RB it stopped at 3.5 ms with "timestep
+too small" (trouble with the electrode source's current); with the NMOS
+bypasses of note 7.13 ngspice's step falls to about 1e-10 s just after
+the ripple edge at 4.5 ms and the run advances some microseconds a
+minute. Copies of the run's deck cut at 4.51 ms, with every node saved,
+show the replica's p-well BR ringing from one step to the next while it
+runs 0.7 V below VSS, and VA, which CBR couples to BR, following it;
+every DC current into BR (the replica NMOS's junctions, its
+pseudo-resistor pair, the pw2nd diode XDWR) pushes BR up, so the ringing
+is the integration's, not the circuit's. Tried on the same copy, to 6 ms:
+
+- without the three body diodes XDW1, XDW2 and XDWR: 6 ms in 14 s, no
+  ringing, so the diodes take part;
+- without XDWR alone: 7.5 ms in 9 minutes, no failure but as slow;
+- the diodes with no series resistance (a local copy of the kit's model
+  with ``rs = 0``): "timestep too small" at 0.75 ms, trouble with X1;
+- ``maxord=1`` and ``method=trap``: under 0.8 ms in five minutes;
+- ``trtol`` of 3: past 4.5 ms, then the same crawl at the next edge,
+  5.0 ms; ``trtol`` of 1, ``reltol`` 1e-3, ``abstol`` 1e-14,
+  ``chgtol`` 1e-16 and a 2 us step limit: each under 1.5 ms in five
+  minutes.
+
+The cause in the diode's model is not found. The diodes are drawn
+devices of the core, each of its p-well's junction size, because Magic
+extracts that junction as capacitance only; they stay. The start-up rows stay listed at ff,
+and ``signoff/arlume.toml`` gives the bench 30 minutes: tt and ss end in
+a few minutes, and the ff run ends at that limit with no value.
+
+7.15 Output common mode after the release, over mismatch
+--------------------------------------------------------
+
+The first ``make mc`` with the start-up bench in it (100 samples at tt,
+schematic) found most samples with the outputs' common mode 40 to 180 mV
+above its operating point at the end of the ramp and of the latched
+starts, while X, VT and CMC were back. Sample 2 of the 20 dB range: the
+output common mode ends 172 mV high, with an output offset of 77 mV at
+its operating point.
+
+Cause: while the timer runs, X1 and X2 are both held at VA, so the pair's
+offset sees the open-loop gain and drives the outputs apart to the rails.
+The sense's bypasses (long and narrow, so that they do not leak once
+off) tie CM to each output but cannot hold the two outputs together, so
+at the release CM stores a mean of two clipped outputs, and the common
+mode loop then holds that error for as long as the sense's
+pseudo-resistors take to bleed it.
+
+Fix: MSON and MSOP (``W = 4``, ``L = 0.5``) short OUTP to OUTN while ST is
+high. At the release both outputs and CM start together, and the offset
+then reaches the outputs through the feedback network as it would from
+any start. The three first samples of each range (``signoff sim
+signoff/arlume.toml startup --corner tt --at gain=G --samples 3
+--schematic``, G 0 and 1): the output common mode ends within 9 mV of
+its operating point in every record of the 20 dB range (sample 2 within
+2 mV) and within 12 mV in the 32 dB range. None latches, but not every
+node is within the 5 mV of the start-up row at the end: in the 32 dB
+range YR ends 11.6 to 12.1 mV low, in the nominal run as well, which is
+the ripple's mean on YR of note 7.7; the start-up row is judged in the
+20 dB range, where YR ends 3 to 5 mV low. Nominal tt and ss keep their
+start-up rows (35.8 and 27.9 ms).

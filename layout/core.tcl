@@ -45,7 +45,7 @@ array set count {
 array set kind {
     n2x4      {n     2      4    0}
     p1x6      {p     1.4    6    0}
-    n1x1      {n     1      1    0}
+    n4x1      {n     4      1    0}
     n2x05     {n     2      0.5  0}
     p2x05     {p     2      0.5  0}
     n042x1    {n     0.42   1    0}
@@ -68,6 +68,10 @@ array set diode {
     B2    {20     13}
     BR    {14.3   7.7}
 }
+
+# deep n-well of each p-well: VSS under the pair's and the replica's
+# bodies, VDD under the bypasses' p-well on SB
+array set deep_net {B1 VSS B2 VSS BR VSS SB VDD}
 
 set ports {VDD VSS X1 X2 Y1 Y2 IREF VN VA VT ST STB SB}
 set probes {B1 B2 BR VB YR}
@@ -249,13 +253,9 @@ device MIP   p042x4  STB TR  VDD VDD
 device MIN   n042x4  STB STR VSS VSS
 device MBP   p042x1  ST  STB VDD VDD
 device MBN   n042x1  ST  STB VSS VSS
-device MSX1N n1x1    X1  ST  VA  VSS
-device MSX1P p042x20 X1  STB SX1 SB
-device MSX1Q p042x20 SX1 STB VA  SB
-device MSX2N n1x1    X2  ST  VA  VSS
-device MSX2P p042x20 X2  STB SX2 SB
-device MSX2Q p042x20 SX2 STB VA  SB
-device MSSN  n1x1    VA  ST  SB  VSS
+device MSX1N n4x1    X1  ST  VA  SB
+device MSX2N n4x1    X2  ST  VA  SB
+device MSSN  n4x1    VA  ST  SB  SB
 device MSSP  p042x20 VA  STB SB  SB
 device MSBN  n2x05   VB  ST  VN  VSS
 device MSBP  p2x05   VB  STB VN  VDD
@@ -433,12 +433,17 @@ lappend chain MRBRA MRBRB
 for {set i 0} {$i < [llength $chain]} {incr i $count(PR_PER_ROW)} {
     plain_row bare "" [lrange $chain $i [expr {$i + $count(PR_PER_ROW) - 1}]]
 }
-plain_row ptap VSS {MST MIN MBN MSX1N MSSN MSX2N MSBN MEA2E}
+plain_row ptap VSS {MST MIN MBN MSBN MEA2E}
 plain_row nwell VDD {MIP MBP MSBP}
 
-# The bypass PMOS share one well on SB, because a well on X1, X2 or VA
-# would couple their gates' swing at release into that held node.
-plain_row nwell SB {MSX1P MSX1Q MSSP MSX2Q MSX2P}
+# The NMOS bypasses share a p-well on SB in a deep n-well on VDD: no
+# body effect at ff, where X sits 0.1 V under VDD, and no junction leak
+# off X and VA.
+plain_row dnwell SB {MSX1N MSSN MSX2N}
+
+# The bypass PMOS has its well on SB, because a well on VA would couple
+# its gate's swing at release into that held node.
+plain_row nwell SB {MSSP}
 
 # error amplifier
 set total [expr {2 * $count(MEA)}]
@@ -575,7 +580,7 @@ foreach row $rows {
             lassign $deep left bottom right top
             set left [expr {$left - 0.03}]
             set bottom [expr {$bottom - 0.03}]
-            lappend stubs [list VSS sd $left $bottom li]
+            lappend stubs [list $deep_net($body) sd $left $bottom li]
             set grow 0.37
         }
         set left [expr {$left - $grow}]

@@ -10,6 +10,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError  # noqa: E402
+from measure.startup import node_times  # noqa: E402
 CONFIG = "signoff/arlume.toml"
 
 POINT = re.compile(r"operating point: .*\bvt (\S+) cmc .*")
@@ -56,38 +60,109 @@ def number(figures, key, scale=1.0):
         return "-"
 
 
+# A latched state holds X's common mode 20 to 30 mV off VA and the outputs
+# at a rail, some 250 mV off: a record that ends with either this far off
+# has latched. Smaller offsets are a node that has not settled.
+STATE = {"xcm": 15.0, "ocm": 50.0}
+RECORDS = ("startup.raw", "latch_low.raw", "latch_high.raw")
+ENDS = re.compile(r"^(\w+) ends ([+-][\d.]+) mV")
+
+
+def settled(figures):
+    """True when the ramp, X's common mode and both latched starts settle in 50 ms."""
+    try:
+        return all(float(figures[key]) <= 50.0
+                   for key in ("startup_ms", "x_settle_ms", "latch_ms"))
+    except (KeyError, ValueError):
+        return False
+
+
+def ends_off(folder):
+    """Nodes that end more than 5 mV off their operating point, {node: worst mV}.
+
+    None when a record is missing or unreadable, which counts as latched."""
+    worst = {}
+    for record in RECORDS:
+        try:
+            times = node_times(folder / "startup_op.raw", folder / record, 1e-3, 5e-3)
+        except (MeasureError, OSError):
+            return None
+        for result in times.values():
+            if isinstance(result, MeasureError):
+                match = ENDS.match(str(result))
+                if not match:
+                    return None
+                node, offset = match.group(1), float(match.group(2))
+                if abs(offset) > abs(worst.get(node, 0.0)):
+                    worst[node] = offset
+    return worst
+
+
 def main():
     parser = argparse.ArgumentParser(description="mismatch run of the channel at tt")
     parser.add_argument("--samples", type=int, default=100)
     parser.add_argument("--schematic", action="store_true")
+    parser.add_argument("--report", action="store_true",
+                        help="read the run folders of the last run again, simulate nothing")
     args = parser.parse_args()
 
     missing = 0
     for gain in (1, 0):
         channel = ROOT / "build" / "mc" / f"channel_{gain}"
         idd = ROOT / "build" / "mc" / f"idd_{gain}"
-        simulate("channel", gain, args.samples, channel, args.schematic)
-        simulate("idd", gain, args.samples, idd, args.schematic)
+        start = ROOT / "build" / "mc" / f"startup_{gain}"
+        if not args.report:
+            simulate("channel", gain, args.samples, channel, args.schematic)
+            simulate("idd", gain, args.samples, idd, args.schematic)
+            simulate("startup", gain, args.samples, start, args.schematic)
         ac = sample_folders(channel, "channel", gain)
         current = sample_folders(idd, "idd", gain)
+        ramp = sample_folders(start, "startup", gain)
 
         print(f"range {32 if gain else 20} dB, tt, {args.samples} samples")
         print(f"{'sample':>6} {'gain_db':>8} {'fh_hz':>8} {'fl_hz':>9} {'vt_v':>7} "
-              f"{'yr_v':>7} {'idd_na':>7} {'regulated':>9}")
+              f"{'yr_v':>7} {'idd_na':>7} {'regulated':>9} {'start_ms':>8} {'latch_ms':>8}")
         unregulated = 0
+        latched = []
+        unsettled = []
+        nodes_off = {}
         for sample in range(1, args.samples + 1):
             figures = read(ac[sample]) if sample in ac else {}
             supply = read(current[sample]) if sample in current else {}
+            starts = read(ramp[sample]) if sample in ramp else {}
             regulated = figures.get("regulated") == "1" and supply.get("regulated") == "1"
-            if not figures or not supply:
+            if not figures or not supply or not starts:
                 missing += 1
             if not regulated:
                 unregulated += 1
+            # A sample latches when X's or the outputs' common mode ends a
+            # latched state's distance off in the ramp or a latched start.
+            # Any node that ends more than 5 mV off its operating point is
+            # listed.
+            off = ends_off(ramp[sample]) if sample in ramp else None
+            if off is None or any(abs(off.get(node, 0.0)) > limit
+                                  for node, limit in STATE.items()):
+                latched.append(sample)
+            elif not settled(starts):
+                unsettled.append(sample)
+                for node, offset in off.items():
+                    if abs(offset) > abs(nodes_off.get(node, 0.0)):
+                        nodes_off[node] = offset
             print(f"{sample:>6} {number(figures, 'gain_db'):>8} {number(figures, 'fh_hz'):>8} "
                   f"{number(figures, 'fl_hz'):>9} {number(figures, 'vt_v'):>7} "
                   f"{number(figures, 'yr_v'):>7} {number(supply, 'idd_na'):>7} "
-                  f"{'yes' if regulated else 'no':>9}")
+                  f"{'yes' if regulated else 'no':>9} {number(starts, 'startup_ms'):>8} "
+                  f"{number(starts, 'latch_ms'):>8}")
         print(f"out of regulation or without a value: {unregulated} of {args.samples}")
+        print(f"latched (X's common mode over 15 mV or the outputs' over 50 mV off at "
+              f"the end, or a record missing): {len(latched)} "
+              f"of {args.samples}"
+              + (f" (samples {' '.join(str(n) for n in latched)})" if latched else ""))
+        print(f"back from every start, but not every node within 5 mV of its operating "
+              f"point by 50 ms: {len(unsettled)} of {args.samples}"
+              + (" (worst end: " + ", ".join(f"{node} {offset:+.1f} mV" for node, offset
+                                            in sorted(nodes_off.items())) + ")"
+                 if nodes_off else ""))
         print()
     return 1 if missing else 0
 

@@ -122,7 +122,12 @@ mode feedback, outer common-mode and replica-bias loops. `make noise`,
 `make psrr` and `make gmin` (the gmin sensitivity run) do what they name.
 `make mc` runs 100 mismatch samples at tt in both ranges on the schematic
 netlists and prints one line a sample (gain, fH, fL, VT, YR, supply
-current, regulation). `make core` draws the core with Magic into
+current, regulation, and the start-up bench's ramp and latched-start
+times), with the count of samples out of regulation and of samples that
+latch or do not settle in 50 ms. `make crossings` runs the off-CI corners
+of `crossings/crossings.toml` (the transistors' extremes at 0.45 V, and
+the passives against the transistors); the design review, section 5,
+gives its results. `make core` draws the core with Magic into
 `build/layout/core.gds`, `make lvs` and `make pex` run the sign-off's
 match and extraction on it, and `make picture` redraws
 `doc/core_layout.png`. `make longrun` exits with an error until the model
