@@ -406,7 +406,8 @@ ss and ff; the README gives the figures. Still open:
   30 dB at 3 kHz with the extracted core, so the -3 dB points are read
   around that peak (1695 Hz). Note 7.10 gives the cause, which is the
   bank's T-switch, and the three attempts on it.
-- startup and x_settle (note 7.4).
+- startup and x_settle (note 7.4); since met at tt and ss, and open at ff
+  (notes 7.7 to 7.9, 7.14).
 
 The transients are slow on the extracted core: a ``function`` run of
 0.2 s takes 20 to 35 minutes, about 200,000 time points, some 500 for each
@@ -731,3 +732,30 @@ range YR ends 11.6 to 12.1 mV low, in the nominal run as well, which is
 the ripple's mean on YR of note 7.7; the start-up row is judged in the
 20 dB range, where YR ends 3 to 5 mV low. Nominal tt and ss keep their
 start-up rows (35.8 and 27.9 ms).
+
+7.16 Transients on the extracted core in the CI run
+---------------------------------------------------
+
+``.ci/run`` on a fresh clone of this revision took 61 minutes and ended
+with SIGNOFF FAIL for ``signoff/arlume.toml`` (``signoff/core.toml``
+passed). Every row that it judged was met or is listed, except
+``function``: its runs at ss in the 20 dB range and at ff in the 32 dB
+range had not finished after the bench's 60 minutes, and the ff run of
+the 20 dB range stopped at 0.14 s with "timestep too small" (trouble with
+VSS's source current). The ss run of the 32 dB range gave 0.19 dB and tt
+0.003 and 0.089 dB. The row was met at every corner in an earlier CI run
+(the README's table before this revision, some six core revisions back),
+so CI fails on it, as it should.
+
+In the same run every ``startup`` ramp on the extracted core stopped with
+"timestep too small" at X2: at 15.5 ms at tt, 91.5 ms at ss and 36 us at
+ff; at tt the latched start that followed did not finish in the bench's
+30 minutes. On the schematic netlists tt and ss finish in a few minutes
+(note 7.14).
+
+On the schematic netlists ``function`` at ff in the 20 dB range takes
+6 minutes, for this revision and for the one before this session's
+changes alike (``signoff sim signoff/arlume.toml function --corner ff
+--at gain=0 --schematic``: 6.0 and 6.6 minutes, 0.082 and 0.064 dB), so
+the slow runs come with the extracted core. The cause is not found yet;
+the same kind of step collapse as in note 7.14 is the lead.

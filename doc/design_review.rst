@@ -196,13 +196,17 @@ extracted. The pending key that keeps an open finding visible is named.
      - Outer loop on VT, RB to VA, two-way bypasses released after VMID
        and the loops; CMFB loop without CX and stage 2 with a PMOS nulling
        device (design notes 7.3, 7.4); the start-up causes of design notes
-       7.7 to 7.9 mended; RB's bypass an NMOS on SB (7.13). The bench
-       starts from the ramp and from both latched states of the first cut.
-     - ``startup --corner tt,ss,ff --at gain=0 --schematic``: startup_ms
-       33.1, 27.7 and @FFSU@ ms; x_settle_ms 25.3, 17.1 and @FFXS@ ms;
-       latch_ms (both latched starts) 30.1, 41.6 and @FFLA@ ms, all
-       within 50 ms. The CI figures, on the extracted core, are in the
-       README. Closed.
+       7.7 to 7.9 mended; RB's bypass an NMOS on SB (7.13); the outputs
+       shorted while the timer runs (7.15). The bench starts from the
+       ramp and from both latched states of the first cut.
+     - ``startup --corner tt,ss --at gain=0 --schematic``: startup_ms
+       35.8 and 27.9, x_settle_ms 26.2 and 17.1, latch_ms 30.2 and
+       43.0, all within 50 ms; no latch. At ff the schematic run does not
+       finish (design notes 7.14). In the CI run, on the extracted core,
+       ngspice stops every ramp with "timestep too small" at X2 (15.5 ms
+       at tt, 91.5 ms at ss, 36 us at ff) and no corner gives a value
+       (design notes 7.16). Open: ``arlume:spec:startup``,
+       ``arlume:spec:x_settle``, ``arlume:spec:latch``.
    * - S2
      - VMID settles after X's bypass has opened.
      - Serious
@@ -221,20 +225,21 @@ extracted. The pending key that keeps an open finding visible is named.
        them to SB, a driven reference, until then; what they hold after
        it is their start-up value, and the start-up bench judges that
        against the operating point.
-     - Covered by S1's runs: x_settle_ms at every corner. Closed.
+     - Covered by S1's runs: x_settle_ms 26.2 and 17.1 ms at tt and ss on
+       the schematic; open with S1 at ff and on the extracted core.
    * - S4
      - The CMFB amplifier's current has no bound.
      - Serious
      - Tail of one MND unit on VN, a copy of IREF at every corner.
-     - ``idd`` at 0.5 V, 27 C in the CI run (``signoff run``, extracted
-       core): 62.5, 70.8 and 64.5 nA at tt, ss and ff in the 32 dB range.
-       Closed.
+     - ``idd`` at 0.5 V, 27 C in the CI run of this revision (``signoff
+       run``, extracted core): 69.7, 69.6 and 72.5 nA at tt, ss and ff in
+       the 32 dB range. Closed.
    * - S5
      - The lower -3 dB point misses at ff, 70 C.
      - Serious
      - RFB as a tee of 123 pairs' worth.
-     - ``channel --corner tt,ss,ff --at gain=1``: 0.0034, 1.6e-5 and
-       0.52 Hz. Closed.
+     - ``channel`` in the CI run (extracted core), 32 dB range: 0.0033,
+       9.9e-5 and 0.51 Hz at tt, ss and ff. Closed.
    * - S6
      - No operating point at ss, and at ff in the 20 dB range.
      - Serious
@@ -248,25 +253,29 @@ extracted. The pending key that keeps an open finding visible is named.
      - Slower replica and outer amplifiers, VT coupled to stage 1's
        outputs, CMFB loop without CX and with a halved tail (design notes
        7.3).
-     - ``stab --corner tt,ss,ff --at gain=0 --schematic``: CMFB 59, 77
-       and 75 deg; outer 91, 90 and 89 deg; replica 77, 93 and 86 deg.
-       Closed.
+     - ``stab`` in the CI run (schematic core): CMFB 68.8, 76.4 and
+       74.7 deg; outer 91.0, 88.1 and 89.6 deg; replica 86.0, 112.3 and
+       105.0 deg at tt, ss and ff. Closed.
    * - G1
      - The pair's offset reaches the outputs times 1 + RFB/RB.
      - Fatal
      - RB is twelve pairs, a tenth of the tee's 123 pairs' worth; the tee's
        shunt keeps X within 5 mV of VA (design notes 7.2).
      - ``psrr`` with 20 samples at tt in the CI run (``signoff run``,
-       extracted core): all 20 samples in regulation, output offsets up to
-       140 mV differential. ``channel``: x_va_mv 2.0,
-       0.25 and 0.97 mV at tt, ss and ff. Closed as planned; the offset
-       still depends on the pseudo-resistors' saturation.
+       extracted core): all 20 samples in regulation, worst PSRR 47.0 dB.
+       ``channel``: x_va_mv 0.42, 0.005 and 1.80 mV at tt, ss and ff.
+       Closed as planned; the offset still depends on the
+       pseudo-resistors' saturation, and before the DC path takes over
+       the offset reaches the outputs through the capacitive gain
+       (design notes 7.15).
    * - G2
      - The trim parts on VT do not follow VB.
      - Fatal
      - VT's capacitor returns to VB, and VT is also coupled to Y1 and Y2.
-     - ``function`` at tt: 0.10 dB of gain error with ripple in the 32 dB
-       range (extracted core). Closed.
+     - ``function`` in the CI run (extracted core): 0.089 dB of gain error
+       with ripple at tt in the 32 dB range, 0.19 dB at ss. Closed at tt;
+       the ss and ff runs of the 20 dB range and ff of the 32 dB range did
+       not finish (design notes 7.16).
    * - G3
      - The open bypass conducts more than RB at ff, 70 C.
      - Serious
@@ -281,8 +290,8 @@ extracted. The pending key that keeps an open finding visible is named.
        7.2).
      - One-off ``.op`` of the devices at ff, 70 C, 0.55 V with 1 mV
        across: off, 0.012 of RB's current; on, 85 MOhm (6.5 MOhm at tt,
-       0.5 MOhm at ss). ``startup --corner tt,ss,ff --at gain=0
-       --schematic``: see S1. Closed.
+       0.5 MOhm at ss). Closed for the bypass; the start-up runs are
+       S1's.
    * - G4
      - The replica loop cannot follow the ripple edges.
      - Serious

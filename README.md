@@ -21,15 +21,15 @@ output common mode holds. The GAIN pin selects 32 dB (high) or 20 dB
                 +--CF 1u------------------------------------------- OUTN     |
                 +--CBANK 3u--T-switch (GAIN low) ------------------ OUTN     |
                 +--RFB: tee of LVT pairs, shunt to SB ------------- OUTN     |
-                +--RB (12 LVT pairs) + start-up bypass --> VA                 |
-                +--CS 6u --> VA (replica's PMOS gate) <-- reference (SB)      |
+                +--RB (12 LVT pairs) + NMOS bypass on SB --> VA              |
+                +--CS 6u --> VA (replica's PMOS gate) <-- RS <-- reference SB|
  INN  (mirror image: X2, Y2, MN4, OUTN, feedback to OUTP)                     |
                                                                              |
  IREF --> MND (VN) --> replica MPR/MNR (CYR 4u) + error amplifier --> VB (50u from VDD)
  CMFB amplifier (tail from VN) --> CMC (MP3/MP4 loads) <-- output CM sense <--+
  outer CM amplifier (stage 2's current against IREF) --> VT (trim parts)
  VDD  --> vmid (diode-connected LVT inverter, start-up branch) --> VMID
- start-up timer (CST, copy of IREF) --> ST/STB: bypasses of RB, RS, VB, CM sense
+ start-up timer (CST, copy of IREF) --> ST/STB: bypasses of RB, RS, VB, CM sense; output short
 ```
 
 Unit u is one `cap_mim_m3_1` of 16 um x 16 um, about 0.5 pF. The 32 dB
@@ -37,51 +37,62 @@ range uses CIN/CF = 40 and the 20 dB range CIN/(CF + CBANK) = 10.
 
 ## 2. Results
 
-The table lists the figures of the specification's rows from
-`signoff run signoff/arlume.toml`, as `make test` runs it in CI. The drawn
-core is extracted (capacitance only) and simulated inside the channel with
-the schematic netlists of the other cells, except in the stability bench,
+The table lists the figures of the specification's rows from the last CI
+run, `.ci/run` on a fresh clone of this revision, which runs
+`signoff run signoff/arlume.toml` through `make test`. The drawn core is
+extracted (capacitance only) and simulated inside the channel with the
+schematic netlists of the other cells, except in the stability bench,
 which breaks loops inside the core and so runs the core's schematic. The
 corners are tt (27 C, 0.5 V), ss (0 C, 0.45 V) and ff (70 C, 0.55 V).
-"No value" means that the bench refused to print, because its operating
-point was out of regulation or its measurement found no settling. Rows not
-met are listed with their reasons in `signoff/pending`.
+"No value" means that the bench gave no figure: its simulation stopped or
+did not finish within the bench's time. Rows not met are listed with
+their reasons in `signoff/pending`.
+
+**That CI run failed.** `signoff run signoff/arlume.toml` ended with
+SIGNOFF FAIL: the function row, met at every corner in an earlier run, had
+no value at ss and ff (two runs not finished in 60 minutes, one stopped
+by ngspice's "timestep too small"; design notes 7.16).
+`signoff run signoff/core.toml` ended with SIGNOFF PASS.
 
 | row | limit | tt | ss | ff | netlist | met |
 |---|---|---|---|---|---|---|
-| function_tt, gain error (32 / 20 dB range) | at most 1 dB | 0.09 / 0.03 dB | | | extracted core | yes |
-| function, gain error (32 / 20 dB range) | at most 1 dB | 0.09 / 0.03 dB | 0.17 / 0.13 dB | 0.18 / 0.06 dB | extracted core | yes |
-| gain_hi, 32 dB range at 10 Hz | 31 to 33 dB | 31.90 dB | 31.82 dB | 31.81 dB | extracted core | yes |
-| fh_hi, upper -3 dB point | at least 150 Hz | 226 Hz | 163 Hz | 285 Hz | extracted core | yes |
-| fl_hi, lower -3 dB point, 32 dB range | at most 1 Hz | 0.0034 Hz | 0.000016 Hz | 0.52 Hz | extracted core | yes |
-| fl_lo, lower -3 dB point, 20 dB range | at most 1 Hz | 0.00086 Hz | 1695 Hz (peak) | 0.13 Hz | extracted core | no |
-| pm_diff, differential loop, 20 dB range | at least 45 deg | 81 deg | 60 deg | 72 deg | schematic | yes |
-| pm_cmfb, CMFB loop | at least 45 deg | 59 deg | 77 deg | 75 deg | schematic | yes |
-| pm_outer_cm, outer CM loop | at least 45 deg | 91 deg | 90 deg | 89 deg | schematic | yes |
-| pm_replica, replica-bias loop | at least 45 deg | 77 deg | 93 deg | 86 deg | schematic | yes |
-| startup, after a 1 ms ramp | at most 50 ms | no value | no value | no value | extracted core | no |
-| noise_hi, 1 to 150 Hz, input-referred | at most 40 uVrms | 10.0 uVrms | 9.8 uVrms | 16.1 uVrms | extracted core | yes |
-| psrr_hi at 100 Hz, worst of 20 samples | at least 35 dB | 47.8 dB | | | extracted core | yes |
-| idd_hi at 0.5 V, 27 C | at most 100 nA | 62.5 nA | 70.8 nA | 64.5 nA | extracted core | yes |
-| idd_lo at 0.5 V, 27 C | at most 100 nA | 62.6 nA | 70.8 nA | 64.5 nA | extracted core | yes |
-| model_fh, model against transistors | at most 15% | not built | | | | no |
-| noise_hi_stretch (stretch) | at most 25 uVrms | 10.0 uVrms | 9.8 uVrms | 16.1 uVrms | extracted core | yes |
-| thd_hi, 5 mVpk at 10 Hz (stretch) | under 1% | 0.10% | | | extracted core | yes |
-| x_at_va, X against VA at the operating point (project's own) | at most 5 mV | 2.0 mV | 0.26 mV | 0.97 mV | extracted core | yes |
-| x_settle, X common mode after a 1 ms ramp (project's own) | at most 50 ms | no value | no value | no value | extracted core | no |
-| body_fwd, core alone (signoff/core.toml) | at most 5 mV | 6e-6 mV | 2e-7 mV | 7e-4 mV | extracted core | yes |
+| function_tt, gain error (32 / 20 dB range) | at most 1 dB | 0.089 / 0.003 dB | | | extracted core | yes |
+| function, gain error (32 / 20 dB range) | at most 1 dB | 0.089 / 0.003 dB | 0.19 dB / no value | no value / no value | extracted core | no (CI fails) |
+| gain_hi, 32 dB range at 10 Hz | 31 to 33 dB | 31.90 dB | 31.82 dB | 31.76 dB | extracted core | yes |
+| fh_hi, upper -3 dB point | at least 150 Hz | 275 Hz | 171 Hz | 382 Hz | extracted core | yes |
+| fl_hi, lower -3 dB point, 32 dB range | at most 1 Hz | 0.0033 Hz | 0.000099 Hz | 0.51 Hz | extracted core | yes |
+| fl_lo, lower -3 dB point, 20 dB range | at most 1 Hz | 0.00085 Hz | 1683 Hz (peak) | 0.13 Hz | extracted core | no, listed |
+| pm_diff, differential loop, 20 dB range | at least 45 deg | 80.9 deg | 99.4 deg | 67.8 deg | schematic | yes |
+| pm_cmfb, CMFB loop | at least 45 deg | 68.8 deg | 76.4 deg | 74.7 deg | schematic | yes |
+| pm_outer_cm, outer CM loop | at least 45 deg | 91.0 deg | 88.1 deg | 89.6 deg | schematic | yes |
+| pm_replica, replica-bias loop | at least 45 deg | 86.0 deg | 112.3 deg | 105.0 deg | schematic | yes |
+| startup, after a 1 ms ramp | at most 50 ms | no value | no value | no value | extracted core | no, listed |
+| noise_hi, 1 to 150 Hz, input-referred | at most 40 uVrms | 9.3 uVrms | 9.6 uVrms | 15.0 uVrms | extracted core | yes |
+| psrr_hi at 100 Hz, worst of 20 samples | at least 35 dB | 47.0 dB | | | extracted core | yes |
+| idd_hi at 0.5 V, 27 C | at most 100 nA | 69.7 nA | 69.6 nA | 72.5 nA | extracted core | yes |
+| idd_lo at 0.5 V, 27 C | at most 100 nA | 70.0 nA | 69.6 nA | 72.5 nA | extracted core | yes |
+| model_fh, model against transistors | at most 15% | not built | | | | no, listed |
+| noise_hi_stretch (stretch) | at most 25 uVrms | 9.3 uVrms | 9.6 uVrms | 15.0 uVrms | extracted core | yes |
+| thd_hi, 5 mVpk at 10 Hz (stretch) | under 1% | 0.085% | | | extracted core | yes |
+| x_at_va, X against VA at the operating point (project's own) | at most 5 mV | 0.42 mV | 0.005 mV | 1.80 mV | extracted core | yes |
+| x_settle, X common mode after a 1 ms ramp (project's own) | at most 50 ms | no value | no value | no value | extracted core | no, listed |
+| latch, recovery from the latched states (project's own) | at most 50 ms | no value | no value | no value | extracted core | no, listed |
+| body_fwd, core alone (signoff/core.toml) | at most 5 mV | | | 0.00068 mV (worst) | extracted core | yes |
 
-The transients of function (0.2 s) and thd (0.3 s) take 20 to over 40
-minutes a run on the extracted core (design notes 7.5), so
-`signoff/arlume.toml` allows them 60 minutes, and `.ci/run` took 59
-minutes on eight cores in the run that gave this table.
+On the schematic netlists the start-up rows are met at tt and ss
+(`signoff sim signoff/arlume.toml startup --corner tt,ss --at gain=0
+--schematic`: startup 35.8 and 27.9 ms, x_settle 26.2 and 17.1 ms, latch
+30.2 and 43.0 ms); at ff that run does not finish (design notes 7.14).
+On the extracted core each ramp stopped with "timestep too small" (design
+notes 7.16).
 
-The x_at_va and x_settle rows are the project's own, in
-`signoff/arlume.toml`: they keep two cases of the design review (C2 and C1)
-as rows of the sign-off. `signoff run signoff/core.toml` judges the drawn
-core alone: DRC, LVS against the hand-drawn schematic, extraction, the
-body_fwd row and the planted layout fault. The Verilog-A model is not built
-yet, so no figure comes from it.
+The x_at_va, x_settle and latch rows are the project's own, in
+`signoff/arlume.toml`: they keep cases of the design review (C2, C1 and
+the second round's latched states) as rows of the sign-off.
+`signoff run signoff/core.toml` judges the drawn core alone: DRC, LVS
+against the hand-drawn schematic, extraction, the body_fwd row and the
+planted layout fault. The Verilog-A model is not built yet, so no figure
+comes from it.
 
 ![drawn core](doc/core_layout.png)
 
