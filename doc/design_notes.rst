@@ -413,15 +413,23 @@ The transients are slow on the extracted core: a ``function`` run of
 0.2 s takes 20 to 35 minutes, about 200,000 time points, some 500 for each
 ripple edge, against a few minutes on the schematic netlists. ``function``
 and ``thd`` are allowed 60 minutes a run in ``signoff/arlume.toml``.
-``.ci/run`` on a fresh clone took 59 minutes on eight cores, the thd run
-alone about 40 minutes.
+``.ci/run`` on a fresh clone of that revision took 59 minutes on eight
+cores, the thd run alone about 40 minutes.
 
 7.6 Mismatch
 ------------
 
-``make mc`` (100 fixed-seed samples at tt in each range, schematic
-netlists, ``tools/mc.py --samples 100 --schematic``) left no sample out of
-regulation or without a value. Over the 100 samples:
+``make mc`` runs 100 fixed-seed samples at tt in each range on the
+schematic netlists (``tools/mc.py --samples 100 --schematic``): for each
+sample the ``channel``, ``idd`` and ``startup`` benches, one line a
+sample, and the counts of samples out of regulation and of samples that
+latch (X's common mode over 15 mV or the outputs' over 50 mV off their
+operating point at the end of the ramp or of a latched start).
+
+The last whole run was made with the NMOS bypasses of note 7.13 and
+before the output short of note 7.15, which is off outside the start-up,
+so its ``channel`` and ``idd`` figures stand for this revision; its
+start-up counts do not. Over the samples with a value:
 
 .. list-table::
    :header-rows: 1
@@ -430,27 +438,41 @@ regulation or without a value. Over the 100 samples:
      - 32 dB range
      - 20 dB range
    * - Gain at 10 Hz
-     - 31.84 to 31.90 dB
-     - 19.95 to 19.97 dB
+     - 30.99 to 31.91 dB
+     - 19.74 to 19.97 dB
    * - Upper -3 dB point
-     - 204 to 269 Hz
-     - 885 to 1346 Hz
+     - 250 to 312 Hz
+     - 1048 to 2013 Hz
    * - Lower -3 dB point
-     - 0.0023 to 0.0037 Hz
-     - 0.00058 to 0.00094 Hz
+     - 0.0015 to 0.0035 Hz
+     - 0.00039 to 0.00089 Hz
    * - VT
-     - 0.233 to 0.245 V
-     - 0.233 to 0.245 V
+     - 0.242 to 0.250 V
+     - 0.242 to 0.250 V
    * - YR (VN is 0.240 V)
      - 0.224 to 0.255 V
      - 0.224 to 0.255 V
    * - Supply current
-     - 56.4 to 73.3 nA
-     - 56.6 to 77.9 nA
+     - 62.8 to 77.4 nA
+     - 63.0 to 77.7 nA
 
-The run judges operating points and a 12 ms transient from them; it does
-not start the samples from a ramp, so it says nothing about latching,
-which stays open with the start-up row (note 7.4).
+Failures, as the run printed them:
+
+- Sample 77 is out of regulation in both ranges: its operating point has
+  the outputs at 0.416 and 0.184 V, 231 mV apart, from 2.8 mV between X1
+  and X2; the pair's offset reaches the outputs about eleven times (G1),
+  and this sample's offset takes them out of the regulation window. No
+  gain or corner is printed for it.
+- Sample 37 has 30.99 dB in the 32 dB range, under the 31 dB of gain_hi,
+  with its lower -3 dB point at 0.0015 Hz.
+- Start-up, before the output short: 90 samples of the 32 dB range and 84
+  of the 20 dB range ended with the outputs' common mode more than 50 mV
+  off (note 7.15 gives the cause); the rest came back, with some node
+  more than 5 mV off at the end (YR up to 12.4 mV low). With the output
+  short the three first samples of each range come back (note 7.15); the
+  whole run has not been repeated since, so the count of latching
+  samples for this revision is not known.
+- psrr_hi's own 20 samples (``signoff run``) stay met: 47.0 to 56.9 dB.
 
 7.7 Start-up against the operating point
 ----------------------------------------

@@ -334,7 +334,10 @@ broken in turn), run at the first two. The channel bench runs at all
 four in both ranges. ``idd`` runs at 27 C and 0.5 V at every corner, as
 its row says, so there only the process differs. Each line below is the
 command's output for that corner (``signoff sim crossings/crossings.toml
-BENCH --corner C --at gain=G --schematic``).
+BENCH --corner C --at gain=G --schematic``). They were run with the
+bypasses of design notes 7.13 and before the output short of design notes
+7.15 (MSON and MSOP in the CMFB cell, off outside the start-up), and have
+not been repeated since.
 
 .. list-table::
    :header-rows: 1
