@@ -776,8 +776,8 @@ ff; at tt the latched start that followed did not finish in the bench's
 (note 7.14).
 
 On the schematic netlists ``function`` at ff in the 20 dB range takes
-6 minutes, for this revision and for the one before this session's
-changes alike (``signoff sim signoff/arlume.toml function --corner ff
---at gain=0 --schematic``: 6.0 and 6.6 minutes, 0.082 and 0.064 dB), so
-the slow runs come with the extracted core. The cause is not found yet;
-the same kind of step collapse as in note 7.14 is the lead.
+6 minutes, for this revision and for that of commit 66aacc7, before the
+changes of notes 7.9 to 7.15, alike (``signoff sim signoff/arlume.toml
+function --corner ff --at gain=0 --schematic``: 6.0 and 6.6 minutes,
+0.082 and 0.064 dB), so the slow runs come with the extracted core. The cause is not found yet;
+the same kind of step collapse as in note 7.14 is the first suspect.
