@@ -767,7 +767,10 @@ the 20 dB range stopped at 0.14 s with "timestep too small" (trouble with
 VSS's source current). The ss run of the 32 dB range gave 0.19 dB and tt
 0.003 and 0.089 dB. The row was met at every corner in an earlier CI run
 (the README's table before this revision, some six core revisions back),
-so CI fails on it, as it should.
+so CI fails on it, as it should. A second ``.ci/run`` on a fresh clone,
+with nothing else running on the machine (the first shared it with a
+``make mc`` at low priority), gave the same figures and the same
+failures.
 
 In the same run every ``startup`` ramp on the extracted core stopped with
 "timestep too small" at X2: at 15.5 ms at tt, 91.5 ms at ss and 36 us at

@@ -51,7 +51,9 @@ their reasons in `signoff/pending`.
 **That CI run failed.** `signoff run signoff/arlume.toml` ended with
 SIGNOFF FAIL: the function row, met at every corner in an earlier run, had
 no value at ss and ff (two runs not finished in 60 minutes, one stopped
-by ngspice's "timestep too small"; design notes 7.16).
+by ngspice's "timestep too small"; design notes 7.16). It was run twice,
+the second time with nothing else on the machine, with the same figures
+and the same failure; each took 61 minutes on eight cores.
 `signoff run signoff/core.toml` ended with SIGNOFF PASS.
 
 | row | limit | tt | ss | ff | netlist | met |
