@@ -39,7 +39,7 @@ XMSC2P CM STB OUTN OUTN sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches M
 * start-up short of the outputs: the pair's offset drives the outputs apart
 * while X is held at VA, and the sense's bypasses alone cannot hold them, so
 * CM stored a mean of clipped outputs at the release (design notes 7.15)
-XMSON OUTP ST OUTN VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ; some MOhm at ss against the GOhm of stage 2's outputs
+XMSON OUTP ST OUTN VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ; wide, so that it holds the outputs together against stage 2's nanoamps at ss
 XMSOP OUTP STB OUTN VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ; as MSON, for outputs near VDD at ff
 
 * wire loads

@@ -25,7 +25,7 @@ XMGND GN STI VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 nf=1 ; branch off in
 * The timer's STB rises over about 2 ms, so an enable on it leaves the
 * NMOS half alone on VMID during the release and kicks VMID by 60 mV.
 XMVIP STI ST VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 nf=1 ; switches within 20 us of ST
-XMVIN STI ST VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 nf=1
+XMVIN STI ST VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42 nf=1 ; as MVIP
 
 * wire loads
 CWM VMID VSS 50f ; wire load estimate

@@ -309,9 +309,10 @@ extracted. The pending key that keeps an open finding visible is named.
        diode of four units on five VN sink units, always on, with RS
        (eight pseudo-resistor pairs in parallel) to VA (design notes 7.8
        and 7.11). With no loop there is no crossover to spread.
-     - ``startup --corner tt --at gain=0 --schematic``: VA within 1.5 mV
-       of its operating point from 5 ms to 100 ms. ``idd`` at ss, 27 C:
-       88.8 nA (schematic). Closed.
+     - ``startup --corner tt --at gain=0 --schematic``, with the NMOS
+       bypasses and before the output short of design notes 7.15: VA
+       within 2.0 mV of its operating point from 5 ms to 100 ms. ``idd``
+       at ss, 27 C in the CI run (extracted core): 69.6 nA. Closed.
 
 5. Crossings
 ============
