@@ -21,6 +21,9 @@ vst  st  0 0
 vstb stb 0 {vdd}
 
 .control
+* one thread a run: ngspice starts two OpenMP threads by default, and
+* CI already runs one simulation on each core
+set num_threads=1
 optran 1 1 1 0 0 0
 * Operating point to 1 mV and reltol 1e-3: the teraohm nodes rest on
 * currents near the transistor model's numerical floor (design notes 7.1).

@@ -8,6 +8,9 @@ vsp  sp body dc 0 ac  0.5
 vsn  sn body dc 0 ac -0.5
 
 .control
+* one thread a run: ngspice starts two OpenMP threads by default, and
+* CI already runs one simulation on each core
+set num_threads=1
 * No transient fallback for the operating point: an .op that Newton,
 * gmin and source stepping cannot solve stops the run with no value.
 optran 1 1 1 0 0 0

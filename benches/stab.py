@@ -44,22 +44,27 @@ def block(text, name):
 
 
 def open_core(core):
-    """The core with the replica gates (VBR) split from VB, which drives them."""
+    """The core with the replica's gates (VBR) split from VB, which drives them.
+
+    The replica's NMOS are the devices with their gate on VB and their body
+    on BR, in the schematic (XMNRM, XMNRT) and in the extracted core alike,
+    where Magic names the nets in lower case and the devices by number."""
     lines = core.splitlines()
+    vb = None
+    found = 0
+    for index, line in enumerate(lines[1:], start=1):
+        fields = line.split()
+        if len(fields) > 5 and fields[0][0] in "Xx" and "fet" in fields[5] and \
+                fields[2].upper() == "VB" and fields[4].upper() == "BR":
+            vb = fields[2]
+            fields[2] = "VBR"
+            found += 1
+            lines[index] = " ".join(fields)
+    if not found:
+        raise MeasureError("core has no device with its gate on VB and its body on BR")
     header = lines[0].split()
     header[1] = "core_open"
-    lines[0] = " ".join(header + ["VB", "VBR"])
-    found = set()
-    for index, line in enumerate(lines):
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0].upper() in ("XMNRM", "XMNRT") and fields[2] == "VB":
-            fields[2] = "VBR"
-            found.add("VBR")
-        lines[index] = " ".join(fields)
-    if found != {"VBR"}:
-        raise MeasureError("core has no XMNRM/XMNRT gate on VB")
+    lines[0] = " ".join(header + [vb, "VBR"])
     return "\n".join(lines) + "\n"
 
 
@@ -124,6 +129,9 @@ def deck(header, cells, gain):
         "vsp  sp body 0",
         "vsn  sn body 0",
         ".control",
+        # one thread a run: ngspice starts two OpenMP threads by default,
+        # and CI already runs one simulation on each core
+        "set num_threads=1",
         # no transient fallback: an .op that stepping cannot solve fails
         "optran 1 1 1 0 0 0",
         # operating point to 1 mV: the teraohm nodes, design notes 7.1
@@ -169,11 +177,9 @@ def main():
         return 1
 
     try:
-        # The replica loop closes inside the core, so it is
-        # broken by the schematic core's device names: every loop here runs
-        # on the schematic core, also when the channel lists the drawn one.
-        schematic = (ROOT / "build" / "netlist" / "core.spice").read_text()
-        cells = netlist + open_core(block(schematic, "core")) + \
+        # Every loop runs on the core that the channel lists, the drawn one
+        # extracted or the schematic; the replica loop is broken inside it.
+        cells = netlist + open_core(block(netlist, "core")) + \
             open_channel((ROOT / "spice" / "arlume.spice").read_text())
         (folder / "stab.sp").write_text(deck(header, cells, gain))
         result = subprocess.run(["ngspice", "-b", "stab.sp"], cwd=folder,

@@ -21,6 +21,9 @@ vsn  sn body 0
 .options method=gear
 
 .control
+* one thread a run: ngspice starts two OpenMP threads by default, and
+* CI already runs one simulation on each core
+set num_threads=1
 * No transient fallback for the operating point: an .op that Newton,
 * gmin and source stepping cannot solve stops the run with no value.
 optran 1 1 1 0 0 0

@@ -717,7 +717,7 @@ is the integration's, not the circuit's. Tried on the same copy, to 6 ms:
   ``chgtol`` 1e-16 and a 2 us step limit: each under 1.5 ms in five
   minutes.
 
-The cause in the diode's model is not found. The diodes are drawn
+The cause in the diode's model is not found here (it is in note 7.17). The diodes are drawn
 devices of the core, each of its p-well's junction size, because Magic
 extracts that junction as capacitance only; they stay. The start-up rows stay listed at ff,
 and ``signoff/arlume.toml`` gives the bench 30 minutes: tt and ss end in
@@ -783,4 +783,63 @@ On the schematic netlists ``function`` at ff in the 20 dB range takes
 changes of notes 7.9 to 7.15, alike (``signoff sim signoff/arlume.toml
 function --corner ff --at gain=0 --schematic``: 6.0 and 6.6 minutes,
 0.082 and 0.064 dB), so the slow runs come with the extracted core. The cause is not found yet;
-the same kind of step collapse as in note 7.14 is the first suspect.
+the same kind of step collapse as in note 7.14 is the first suspect. (Found in note 7.17.)
+
+7.17 The kit's n+ to p-well diode in a transient, and the body clamps
+---------------------------------------------------------------------
+
+The cause of notes 7.14 and 7.16 is the kit's model of the drawn body
+diodes, ``sky130_fd_pr__diode_pw2nd_05v5``, in ngspice. A copy of one
+diode alone (area 110, perimeter 44, driven through 1 pF by a 1.2 V step
+of 1 us, gmin 1e-16, reltol 1e-4, gear, ff at 70 C and tt at 27 C alike)
+stops with "timestep too small" at the diode's node on the rising edge.
+Taken apart on local copies of the model:
+
+- Series resistance. The model gives ``rs = 981e-12``, and with the kit's
+  ``area = 1e12`` scaling ngspice divides it by 110, so the series
+  resistor is about 1e-11 Ohm and its conductance 1e11 S. The round-off of
+  the internal node (some 1e-17 V) becomes microamperes in the diode's
+  current: a DC sweep of the kit's diode prints reverse currents of
+  3.8, 7.6 and 15 uA at -0.2 to -0.75 V, in powers of two, where the same
+  model with ``rs = 0`` gives 17 pA at ff. In an .op the body nodes then
+  rest wherever that noise leaves them: the CI run's body_fwd of
+  0.00068 mV at ff came from it. With ``rs = 0`` the same extracted core
+  gives 4.1 mV at ff, 2.8 at tt and 2.7 at ss.
+- Sidewall capacitance. With ``rs = 0`` the single diode still fails, at
+  1.19 ms; with ``cjsw = 0``, with ``php`` of 0.7 or with ``fcs`` of 0.9
+  it runs. The kit's sidewall charge (php 0.2, mjsw 0.0009) turns to its
+  linear extension at fcs times php, 0.1 V of forward bias, which the
+  start-up ramp crosses.
+
+The channel with the extracted core at ff in the 32 dB range, 2 ms of
+the ``function`` run (four ripple edges), took 14 s and 3438 time points
+(1998 rejected); with the three diodes left out, or with a local copy
+with ``rs = 0`` and ``cjsw = 0``, 0.3 s and 158 points. The kit's native
+diode (``_05v5_nvt``, php 1) passes the single-diode case but, with the
+same series-resistance scaling, took 5.9 s; it also did not come back
+from Magic's GDS extraction joined to VSS (LVS failed), and was not
+taken further. The ``_lvt`` and ``_11v0`` diodes fail the single-diode
+case.
+
+Fix: the three diodes are replaced by body clamps MBC1, MBC2 and MBCR,
+each an LVT NMOS of W 4, L 0.5 at the end of its p-well's row, gate and
+drain on the body, source on VSS. Its BSIM junctions and channel are
+numerically sound, and it holds the body against the drain junctions'
+leak (without any clamp the body sits 13.6 mV over VSS at ff; W 0.42,
+L 8 clamps leave 12.6 mV, W 2, L 0.5 4.9 mV). ``signoff sim
+signoff/core.toml core_body --corner tt,ss,ff`` on the extracted core:
+fwd_mv 0.69, 0.37 and 3.08 (row body_fwd, at most 5 mV). DRC and LVS
+pass (``signoff run signoff/core.toml --only drc,lvs``). Without the
+diodes' junction capacitance on the bodies fH rises: ``signoff sim
+signoff/arlume.toml channel --corner tt,ss,ff --at gain=1`` on the
+extracted core gives 31.89, 31.85 and 31.75 dB, fH 361, 227 and 478 Hz
+(275, 171 and 382 Hz with the diodes), fL unchanged.
+
+``function`` at ff on the extracted core now takes under a minute a
+range (0.078 dB in the 20 dB range, 0.28 dB in the 32 dB range), where
+it did not finish in 60 minutes, and the ff ``startup`` run finishes: see
+note 7.18 for its figures.
+
+A second cause slowed the CI run: ngspice starts two OpenMP threads a
+run by default (``nlwp`` 2, 199 % CPU each), and ``signoff run`` already
+runs one simulation a core. Every bench now sets ``num_threads=1``.

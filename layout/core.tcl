@@ -47,6 +47,7 @@ array set kind {
     p1x6      {p     1.4    6    0}
     n4x1      {n     4      1    0}
     n2x05     {n     2      0.5  0}
+    n4x05     {n     4      0.5  0}
     p2x05     {p     2      0.5  0}
     n042x1    {n     0.42   1    0}
     p042x1    {p     0.42   1    0}
@@ -56,17 +57,6 @@ array set kind {
     p042x4    {p     0.42   4    0}
     p042x20   {p     0.42   20   0}
     pr        {p     0.42   20   1}
-}
-
-# ----------------------------------------------------------------------
-# Body diodes, sized as XDW1, XDW2 and XDWR
-# ----------------------------------------------------------------------
-
-# well   width  height
-array set diode {
-    B1    {20     13}
-    B2    {20     13}
-    BR    {14.3   7.7}
 }
 
 # deep n-well of each p-well: VSS under the pair's and the replica's
@@ -353,18 +343,6 @@ foreach name [array names kind] {
     set geometry($name) [list $half_x $half_y $drain_x $source_x $gate_y $width]
 }
 
-foreach well [array names diode] {
-    lassign $diode($well) width height
-    load core_diode_$well
-    sky130::sky130_fd_pr__diode_pw2nd_05v5_draw [dict merge \
-        [sky130::sky130_fd_pr__diode_pw2nd_05v5_defaults] \
-        [dict create w $width l $height area [expr {$width * $height}] \
-            peri [expr {2 * ($width + $height)}]]]
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    set geometry(diode_$well) [list [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
-}
-
 load core_mim
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
     [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 16 l 16 nx 1 ny 1}]
@@ -408,7 +386,8 @@ proc matched_rows {style body unit grid} {
             }
         }
         lappend units [dummy $unit $body]
-        if {$style eq "dnwell"} {lappend units [list diode_$body VSS "" ""]}
+        # body clamp at the row's end: gate and drain on the body, source on VSS
+        if {$style eq "dnwell"} {lappend units [list n4x05 $body $body VSS]}
         lappend rows [list $style $body $units]
     }
 }
@@ -543,14 +522,9 @@ foreach row $rows {
             lassign $geometry($name) half_x unit_half_y drain_x source_x gate_y
             set centre [expr {$x + $half_x}]
             lappend cells [list core_$name $centre]
-            if {[string match diode_* $name]} {
-                # cathode on the diode's own metal 1 at its centre
-                lappend stubs [list $drain sd $centre 0 m1]
-            } else {
-                lappend stubs [list $drain sd [expr {$centre + $drain_x}] 0 m1]
-                lappend stubs [list $source sd [expr {$centre + $source_x}] 0 m1]
-            }
-            if {$name ni {pr} && ![string match diode_* $name]} {
+            lappend stubs [list $drain sd [expr {$centre + $drain_x}] 0 m1]
+            lappend stubs [list $source sd [expr {$centre + $source_x}] 0 m1]
+            if {$name ni {pr}} {
                 lappend stubs [list $gate g $centre $gate_y m1]
             }
             if {$unit_half_y > $half_y} {set half_y $unit_half_y}
