@@ -60,22 +60,23 @@ gmin: netlists
 	  $(SIM) gmin --corner $$corner --at $(AT) || status=1; \
 	done; exit $$status
 
-# The crossings of crossings/crossings.toml, off CI and on the schematic
-# netlists: the shortest benches of the blocks (idd, gmin, stab) with the
-# transistors' extremes at 0.45 V, and the channel with the passives
-# against the transistors as well. Each run's folder is under
+# The crossings of crossings/crossings.toml, off CI, with the drawn core
+# extracted as in CI: the shortest benches of the blocks (idd, gmin, stab)
+# with the transistors' extremes at 0.45 V, and the channel with the
+# passives against the transistors as well. Each run's folder is under
 # build/crossings; the last lines of each give its rows.
 XCONFIG    := crossings/crossings.toml
 XLOW       := ss_cold_low,ff_hot_low
 XALL       := ss_cold_low,ff_hot_low,ss_rc_low,ff_rc_high
-crossings: netlists
+crossings: netlists core
+	$(SIGNOFF) extract $(CONFIG) core
 	@status=0; \
 	for bench in idd gmin stab; do \
-	  $(SIGNOFF) sim $(XCONFIG) $$bench --corner $(XLOW) --at gain=0 --schematic \
+	  $(SIGNOFF) sim $(XCONFIG) $$bench --corner $(XLOW) --at gain=0 \
 	    -j 2 --out build/crossings/$$bench || status=1; \
 	done; \
 	for gain in 0 1; do \
-	  $(SIGNOFF) sim $(XCONFIG) channel --corner $(XALL) --at gain=$$gain --schematic \
+	  $(SIGNOFF) sim $(XCONFIG) channel --corner $(XALL) --at gain=$$gain \
 	    -j 4 --out build/crossings/channel_$$gain || status=1; \
 	done; exit $$status
 

@@ -118,9 +118,11 @@ if $opok = 1
     * The state's operating point, with its nodes held at the latched
     * values, takes more gmin and source steps than the plain one: with
     * 500 iterations and the default step counts it failed at ss in the
-    * high state (design notes, note 7.12). These are steps of the
-    * operating point, not a transient fallback.
-    option vntol=1e-3 itl1=5000 gminsteps=100 srcsteps=100
+    * high state (design notes, note 7.12), and with 5000 iterations and
+    * 100 steps of each it failed at tt in the low state on the extracted
+    * core (note 7.18). These are steps of the operating point, not a
+    * transient fallback.
+    option vntol=1e-3 itl1=20000 gminsteps=300 srcsteps=300
     save v(vmid) v(iref) v(xdut.xcore.vb) v(xdut.xcore.yr) v(xdut.va) v(xdut.x1) v(xdut.x2) v(xdut.vt) v(xdut.cmc) v(outp) v(outn) v(xdut.xcore.b1) v(xdut.xcore.b2)
     tran 20u 60m
     let vmid = v(vmid)

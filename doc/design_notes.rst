@@ -843,3 +843,113 @@ note 7.18 for its figures.
 A second cause slowed the CI run: ngspice starts two OpenMP threads a
 run by default (``nlwp`` 2, 199 % CPU each), and ``signoff run`` already
 runs one simulation a core. Every bench now sets ``num_threads=1``.
+
+The clamps also moved a stability figure. ``stab`` ran on the schematic
+core (its replica loop was broken by the schematic's device names), which
+held the diodes but not the p-well's own capacitance (Magic extracts
+0.52 pF on B1, 0.21 pF of it to VSS). Copies of its ss deck (20 dB range)
+give pm_cmfb 76.2 deg with the kit's diodes (the CI figure was 76.4),
+36.2 deg with the same diodes at ``rs = 0`` and 13.0 deg with the clamps:
+the diodes' round-off held the bodies at AC ground, and with floating
+bodies X's common mode reaches stage 1 through them as well. Tried on the
+clamped schematic at ss: CF1 and CF2 of 2 and 4 units a side in place of
+1 gave 29.4 and 27.4 deg, the CMFB tail and its mirrors at two and four
+times gave 7.1 and 0.3 deg. The bench now breaks the replica loop in the
+core that the channel lists (the replica's NMOS are the devices with
+their gate on VB and their body on BR, in either netlist), so in CI
+every loop runs on the drawn core: ``signoff sim signoff/arlume.toml stab
+--corner tt,ss,ff --at gain=0`` on the extracted core gives pm_diff 73.6,
+69.3 and 62.7 deg, pm_cmfb 74.1, 50.2 and 68.3 deg, pm_outer 91.5, 91.3
+and 90.7 deg, pm_replica 75.6, 125.2 and 111.4 deg, all met. On the
+schematic netlists pm_cmfb at ss stays missed (13 deg), because the
+schematic has no p-well capacitance.
+
+Other benches on the extracted core with the clamps (``signoff sim
+signoff/arlume.toml BENCH --corner tt,ss,ff``): noise 9.34, 7.31 and
+24.06 uVrms in the 32 dB range (15.0 at ff before: the clamp at ff
+carries the drain junctions' 4.7 pA, and its shot noise reaches the
+body, where the diode's round-off carried no modelled current); idd
+69.2, 69.2 and 72.2 nA; gmin moves fL by 0.009, 0.30 and 0.0001 %;
+thd 0.045 % at tt; psrr_hi's 20 samples at tt 45.3 to 53.7 dB. The same
+20 samples at ss, a run that no row asks for, are out of regulation in
+19 of 20 (sample 1: outputs at 0.448 and 0.076 V, their common mode
+54 mV over VMID); at ff one of 20. They were not run with the diodes, so
+whether this is new is not known.
+
+7.18 Start-up on the extracted core
+-----------------------------------
+
+With the clamps of note 7.17 the ``startup`` runs on the extracted core
+finish at every corner (``signoff sim signoff/arlume.toml startup
+--corner C --at gain=0``, each a few minutes), but no corner meets the
+start-up rows yet:
+
+- ff: every node is back within 5 mV at the end of the ramp and of both
+  latched starts except YR, 20.9 mV low (ramp) and 20.8 mV low (X low
+  start); x_settle 86.5 ms. The same shift comes without any start-up: a
+  copy of the ``function`` run's deck at ff that starts from the
+  operating point with the ripple on the rail gives YR's mean at 50 to
+  60 ms 20.6 mV under its .op value. It is the ripple's mean on YR of
+  note 7.7, larger at ff, and the start-up bench judges each node against
+  its .op without the ripple.
+- ss: the ramp ends with VT 12.1 mV low and both bodies 38 mV high at
+  100 ms, falling slowly: the clamp at 0 C conducts about 5e-12 S against
+  some 3 pF on each body, so the charge that X's rise puts on the bodies
+  through CB leaves with a time constant near half a second; x_settle
+  34.6 ms; the X low start ends with the output common mode 6.2 mV low.
+- tt: the operating point of the X low start (the nodes held at the
+  latched values) fails gmin and source stepping, so the bench gives no
+  value; the ramp and the X high start finish, and both end in a second
+  state: YR some 235 mV low (near VSS), VB 45 to 51 mV high, VT 97 to
+  120 mV low, CMC 83 to 107 mV high. Without the bench's
+  ``gminsteps=100`` (ngspice's dynamic gmin stepping) or with 300 gmin
+  and source steps and ``itl1=20000`` (now the bench's), the X low start's operating point
+  is found at tt, ss and ff on copies of the decks, and it ends in the
+  same state as the ramp (VMID 24.4 mV high, YR near VSS).
+
+The second state at tt: while the timer runs the error amplifier is off
+and YR drifts to 476 mV; at the release YR falls to about 5 mV and stays
+there while VB climbs from 243 to 305 mV over 75 ms. Over 50 to 59 ms
+MEA4 delivers a mean 53.7 pA into VB in pulses at the ripple edges
+(between edges 2 to 8 pA) against MEA1's steady 47.6 pA, so the ripple,
+rectified in the error amplifier's mirror, holds VB up and the replica's
+NMOS on. A copy with 0.2 or 1 pF from PG to VDD still ends with VB 56 mV
+high. A copy with 100 pF from B1 and from B2 to VSS (the pair's bodies
+held at AC ground, as the kit diodes' round-off held them) recovers:
+latch 36.7 ms, x_settle 25.6 ms, and only B1 is still 5.9 mV high at
+100 ms; the same on BR alone does not. So the pair's body drive, which
+also carries X's common mode into stage 1 (the common-mode path's peak
+is +3.1 dB at tt, row R8 of the design review), is what the earlier
+start-up results lacked. Not mended here; the start-up rows stay listed.
+
+7.19 Mismatch with the body clamps
+----------------------------------
+
+``make mc`` (``python3 tools/mc.py --samples 100 --schematic``: 100
+fixed-seed samples at tt on the schematic netlists, both ranges, each
+with the channel, idd and start-up benches), after note 7.17:
+
+- 32 dB range: 98 samples in regulation, gain 31.80 to 31.90 dB, fH 353
+  to 419 Hz, fL 0.0017 to 0.0036 Hz, supply 63.4 to 77.0 nA. Samples 18
+  and 20 are out of regulation (sample 18: outputs at 0.484 and 0.097 V).
+  None counts as latched (X's common mode within 15 mV and the outputs'
+  within 50 mV at the end of every start), but in 98 of 100 not every
+  node is within 5 mV by 50 ms: YR ends about 28 mV low in most (worst
+  -33.8 mV), the ripple's mean on YR of note 7.18, larger than the
+  11.6 to 12.1 mV of note 7.15 now that the bodies are not held.
+- 20 dB range: 98 in regulation (18 and 20 out), gain 19.94 to 19.97 dB,
+  fH 1757 to 3646 Hz, fL 0.00043 to 0.00091 Hz, supply 72.3 to 92.3 nA.
+  All 100 samples count as latched: every ramp ends as in the tt state of
+  note 7.18 (sample 1: VB 58.3 mV high, x_settle 99.8 ms).
+
+Sample 77 of note 7.6 is back in regulation and sample 37 has 31.87 dB;
+the misses are listed (``mc-latch``, ``mc-regulation``).
+
+
+Tried on copies of the ss, tt and ff decks: an NMOS on each body (W 0.42,
+L 1, gate on ST, source on VSS) that holds the body at VSS while the
+timer runs. At ss the bodies then sit at -0.4 mV until the release and
+end 5.0 mV high at 100 ms, YR 5.2 mV low, VT 4.5 mV low, x_settle
+32.2 ms; the X low start ends with the output common mode 8.6 mV low.
+At ff nothing changes (YR 20.8 mV low). The switch is not taken into the
+core, since it closes no row alone. The rows stay listed.

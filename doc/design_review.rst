@@ -118,9 +118,14 @@ The table gives the first review's findings in its own numbering.
    * - R11
      - The NMOS bodies drift with leakage.
      - Serious
-     - Deep n-wells at VSS (pw2nd diodes in the schematic) and body
-       pseudo-resistors of LVT pairs.
-     - ``channel`` prints body_mv: 6 nV at tt, 0.7 uV at ff.
+     - Deep n-wells at VSS, body pseudo-resistors of LVT pairs, and in
+       each p-well a body clamp (LVT NMOS, W 4, L 0.5, gate and drain on
+       the body, source on VSS) in place of the kit's pw2nd diodes, whose
+       model gave round-off for current (design notes 7.17).
+     - ``signoff sim signoff/core.toml core_body --corner tt,ss,ff``
+       (extracted core): fwd_mv 0.69, 0.37 and 3.08 mV (body_fwd, at most
+       5 mV). The 6 nV and 0.7 uV printed before came from the diodes'
+       round-off.
 
 3. Cases of the second review
 =============================
@@ -176,10 +181,9 @@ The table gives the two cases of the second review, numbered C1 and C2.
 The table gives the findings measured on the first cut (S1 to S7) and the
 review of revision 2 of the plan (G1 to G5), with what revision 2, now the
 channel of this tree, shows. Unless a row says otherwise, the figures come
-from ``signoff sim signoff/arlume.toml BENCH --corner C``: ``stab`` runs
-on the schematic netlists (``--schematic``; its loops are broken by the
-schematic core's device names), every other bench with the drawn core
-extracted. The pending key that keeps an open finding visible is named.
+from ``signoff sim signoff/arlume.toml BENCH --corner C`` with the drawn
+core extracted (``stab`` too since design notes 7.17; before, it ran on
+the schematic core). The pending key that keeps an open finding visible is named.
 
 .. list-table::
    :header-rows: 1
