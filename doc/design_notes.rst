@@ -920,7 +920,27 @@ latch 36.7 ms, x_settle 25.6 ms, and only B1 is still 5.9 mV high at
 100 ms; the same on BR alone does not. So the pair's body drive, which
 also carries X's common mode into stage 1 (the common-mode path's peak
 is +3.1 dB at tt, row R8 of the design review), is what the earlier
-start-up results lacked. Not mended here; the start-up rows stay listed.
+start-up results lacked.
+
+Tried, each on copies of the extracted decks or drawn and extracted:
+
+1. A capacitor from each pair body to VSS on copies of the tt deck: 1 pF
+   keeps the second state; 2.5 pF recovers (x_settle 25.5 ms, latch
+   57.9 ms, YR 7.2 mV low at the end); 5 pF (and 2 pF on BR) recovers at
+   tt (x_settle 25.5 ms, latch 38.7 ms, VA 7.3 mV low at the end), at ss
+   gives x_settle 40.6 ms and latch 52.8 ms, at ff YR 15.4 mV low.
+2. The same drawn as MIM units (CW1 and CW2 of 10 units from B1 and B2
+   to VSS, CWR of 4 from BR; DRC and LVS clean, core 137,170 um2):
+   fH 307, 190 and 425 Hz, gain unchanged, but ``stab`` at tt gives
+   pm_cmfb 35.2 deg and pm_replica 38.1 deg, under the 45 deg rows
+   (74.1 and 75.6 without), and the ss X high start ends with the output
+   common mode 47 mV high. Not taken.
+3. YR held at VN while the timer runs (an NMOS and a PMOS switch, W 2,
+   L 0.5, on ST and STB, as VB's bypass), on copies of the decks: tt
+   still ends with VB 57.1 mV high, ff's X common mode ends 10.9 mV off.
+   Not taken.
+
+The start-up rows stay listed with the figures above.
 
 7.19 Mismatch with the body clamps
 ----------------------------------
