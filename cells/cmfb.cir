@@ -23,8 +23,8 @@ XMCD NE NE VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ; MND unit
 XMCO3 CMC NE VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ; matches MCD, sinks from CMC
 
 * CMFB compensation
-XCF1 CMC OUTP sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=2 ; 1 pF Miller capacitor across MP3, splits CMC from the outputs
-XCF2 CMC OUTN sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=2 ; matches CF1
+XCF1 CMC OUTP sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=4 ; 2 pF Miller capacitor across MP3, splits CMC from the outputs; 1 pF left 29 deg at tt with CW1 and the pair of twice the area (design notes 7.20)
+XCF2 CMC OUTN sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=4 ; matches CF1
 
 * outer common-mode amplifier
 XMOA1 VT CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; MP3 copy at about 45 pA, slow outer loop

@@ -408,3 +408,77 @@ stopped working or missed a row at the crossings. ``make crossings``
 exits 1, since ``signoff sim`` reports fl_lo missed at the ss crossings;
 its summary of a 20 dB run also lists gain_hi as missed, a row that
 ``signoff run`` judges in the 32 dB range only.
+
+6. Found after the second round
+===============================
+
+The table gives the cases found while the channel was brought through CI
+on the extracted core, numbered K1 to K5. Figures come from ``signoff
+sim signoff/arlume.toml BENCH --corner C`` on the extracted core unless
+the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run and result
+   * - K1
+     - The kit's n+ to p-well diode (``diode_pw2nd_05v5``) has a series
+       resistance near 1e-11 Ohm in ngspice and a sidewall charge that
+       changes form at 0.1 V: its current is round-off in microamperes,
+       so the body voltages of every .op were artefacts, and transients
+       on the extracted core crawled or stopped (``function`` at ss and
+       ff, every ``startup`` run).
+     - Fatal
+     - The three drawn diodes replaced by body clamps, LVT NMOS of W 4,
+       L 0.5 with gate and drain on the body and source on VSS (design
+       notes 7.17).
+     - ``core_body`` (``signoff sim signoff/core.toml``): fwd_mv 0.69,
+       0.37 and 3.08 mV at tt, ss and ff (0.00068 mV before, an
+       artefact). ``function`` at ff: under a minute a range, 0.078 and
+       0.28 dB. DRC and LVS clean.
+   * - K2
+     - ngspice starts two OpenMP threads a run; with one run a core in
+       ``signoff run`` the CI run took 61 minutes.
+     - Serious
+     - ``set num_threads=1`` in every bench.
+     - The CI run of this revision (README, section 2).
+   * - K3
+     - ``stab`` broke every loop in the schematic core, which has no
+       p-well capacitance; with the clamps its pm_cmfb at ss is 13 deg,
+       and with the diodes at ``rs = 0`` 36 deg (76 deg with the kit's
+       diodes, an artefact of K1).
+     - Serious
+     - The bench breaks the replica loop in whichever core the channel
+       lists, so CI runs every loop on the drawn core (design notes
+       7.17).
+     - ``stab --corner tt,ss,ff --at gain=0``: pm_cmfb 74.1, 50.2 and
+       68.3 deg; all four margins met. On the schematic netlists pm_cmfb
+       at ss stays under 45 deg.
+   * - K4
+     - With the bodies floating, the channel at tt ends the start-up
+       ramp and both latched starts in a second state (YR near VSS, VB
+       about 50 mV high), held by the ripple rectified in the error
+       amplifier's mirror; ``make mc`` finds it in all 100 samples of the
+       20 dB range.
+     - Fatal
+     - Not mended. Three attempts recorded (design notes 7.18): body
+       capacitors to VSS recover it but, drawn, cost pm_cmfb and
+       pm_replica at tt (35 and 38 deg); YR held during the timer does
+       not. Listed: ``arlume:spec:startup``, ``arlume:spec:x_settle``,
+       ``arlume:spec:latch``, ``mc-latch``.
+     - ``startup --corner tt --at gain=0``: no value (YR 235 mV low, VB
+       51 mV high at 100 ms). ``make mc``: design notes 7.19.
+   * - K5
+     - At ff YR's mean sits about 21 mV under its .op value with the
+       rail's ripple on, so the start-up rows, judged against the .op
+       without ripple, miss there.
+     - Serious
+     - Not mended (the ripple's mean on YR, design notes 7.7 and 7.18).
+       Listed with the start-up rows.
+     - ``startup --corner ff --at gain=0``: YR 20.9 mV low at 100 ms; a
+       run from the .op with the ripple alone: 20.6 mV low.

@@ -25,6 +25,7 @@ array set count {
     RS_PAIRS      1
     RS_PARALLEL   8
     CB            5
+    CW           20
     CS            6
     CBR           2
     CY            2
@@ -45,6 +46,8 @@ array set count {
 array set kind {
     n2x4      {n     2      4    0}
     p1x6      {p     1.4    6    0}
+    p2x85     {p     2      8.5  0}
+    n28x56    {n     2.8    5.6  0}
     n4x1      {n     4      1    0}
     n2x05     {n     2      0.5  0}
     n4x05     {n     4      0.5  0}
@@ -218,15 +221,15 @@ proc device {name unit drain gate source body} {
 }
 
 device MND   n2x4  IREF VN   VSS VSS
-device MP1   p1x6  Y1   X1   VDD VDD
-device MP2   p1x6  Y2   X2   VDD VDD
-device MN1M  n2x4  Y1   VB   VSS B1
-device MN1T  n2x4  Y1   VT   VSS B1
-device MN2M  n2x4  Y2   VB   VSS B2
-device MN2T  n2x4  Y2   VT   VSS B2
-device MPR   p1x6  YR   VA   VDD VDD
-device MNRM  n2x4  YR   VB   VSS BR
-device MNRT  n2x4  YR   VB   VSS BR
+device MP1   p2x85 Y1   X1   VDD VDD
+device MP2   p2x85 Y2   X2   VDD VDD
+device MN1M  n28x56 Y1   VB   VSS B1
+device MN1T  n28x56 Y1   VT   VSS B1
+device MN2M  n28x56 Y2   VB   VSS B2
+device MN2T  n28x56 Y2   VT   VSS B2
+device MPR   p2x85 YR   VA   VDD VDD
+device MNRM  n28x56 YR   VB   VSS BR
+device MNRT  n28x56 YR   VB   VSS BR
 device MEA1  n042x8  VB  VN  VSS VSS
 device MEA2  n042x8  PG  YR  EAN VSS
 device MEA3  p042x20 PG  PG  VDD VDD
@@ -279,13 +282,16 @@ for {set k 1} {$k <= $pairs} {incr k} {
     }
 }
 
-# capacitors: top plate, bottom plate
+# capacitors: top plate, bottom plate. CW1 and CW2 tie each pair body to
+# VSS, so that X reaches the body at about a fifth (design notes 7.20)
 array set plates {
     CB1 {X1 B1}
     CB2 {X2 B2}
     CS1 {X1 VA}
     CS2 {X2 VA}
     CBR {VA BR}
+    CW1 {B1 VSS}
+    CW2 {B2 VSS}
     CVB {VDD VB}
     CVT {VT VB}
     CY1 {VT Y1}
@@ -443,17 +449,17 @@ matched_rows nwell VDD p1x6 [centroid 1 $total 7.2 1 $groups]
 # NMOS of the pair and the replica, each in its own deep n-well
 set total [expr {$count(MNM) + $count(MNT)}]
 set replica [expr {$count(MNRM) + $count(MNRT)}]
-matched_rows dnwell B2 n2x4 [centroid 1 $total 5.2 1 \
+matched_rows dnwell B2 n28x56 [centroid 1 $total 6.8 1 \
     [list [list MN2M $count(MNM) 0] [list MN2T $count(MNT) 0]]]
-matched_rows dnwell BR n2x4 [centroid 1 $replica 5.2 1 \
+matched_rows dnwell BR n28x56 [centroid 1 $replica 6.8 1 \
     [list [list MNRM $count(MNRM) 0] [list MNRT $count(MNRT) 0]]]
-matched_rows dnwell B1 n2x4 [centroid 1 $total 5.2 1 \
+matched_rows dnwell B1 n28x56 [centroid 1 $total 6.8 1 \
     [list [list MN1M $count(MNM) 0] [list MN1T $count(MNT) 0]]]
 
 # PMOS of the pair with the replica's
 set total [expr {2 * $count(MP) + $count(MPR)}]
 set columns [columns_for $total $count(PAIR_ROWS)]
-matched_rows nwell VDD p1x6 [centroid $count(PAIR_ROWS) $columns 7.2 12 \
+matched_rows nwell VDD p2x85 [centroid $count(PAIR_ROWS) $columns 9.7 12 \
     [list [list MP1 $count(MP) 0] [list MP2 $count(MP) 0] [list MPR $count(MPR) 0]]]
 
 # RB chains and body pseudo-resistors, folded into rows
@@ -472,6 +478,7 @@ foreach side {1 2} {
 set caps {}
 foreach {name number class} [list CB1 $count(CB) 0 CB2 $count(CB) 0 CS1 $count(CS) 0 \
         CS2 $count(CS) 0 CY1 $count(CY) 0 CY2 $count(CY) 0 CBR $count(CBR) 0 \
+        CW1 $count(CW) 0 CW2 $count(CW) 0 \
         CVT $count(CVT) 1 CYR $count(CYR) 1 CST $count(CST) 1 \
         CVB $count(CVB) 2] {
     lappend caps [list $name $number $class]
