@@ -973,3 +973,98 @@ end 5.0 mV high at 100 ms, YR 5.2 mV low, VT 4.5 mV low, x_settle
 32.2 ms; the X low start ends with the output common mode 8.6 mV low.
 At ff nothing changes (YR 20.8 mV low). The switch is not taken into the
 core, since it closes no row alone. The rows stay listed.
+
+7.20 The ripple tips the channel at tt; the bodies held by capacitors
+--------------------------------------------------------------------
+
+``.ci/run`` on a fresh clone of commit 9e5deb4 (the clamps of note 7.17)
+took 4 minutes 15 seconds, against 61 before, and failed on one row:
+``function`` at tt in the 20 dB range, 2.885 dB of gain error (22.885 dB
+measured). A copy of that run with more nodes saved shows why: starting
+from the operating point, the ripple on the rail takes the channel within
+10 ms into the second state of note 7.18 (YR from 240 to 17 mV, VB from
+247 to 297 mV, VT from 246 to 161 mV, the outputs' common mode 76 mV
+over VMID), where the 20 dB range's bank no longer sets the gain. With
+the kit's diodes holding the bodies at AC ground this did not happen;
+with floating bodies X reaches each NMOS body at about 0.8 (CB1 of five
+units against the p-well's 0.5 pF), so X's common mode drives stage 1
+through the bodies as well.
+
+Tried, each drawn and extracted, with ``function`` at gain 0 and ``stab``
+at tt, ss and ff and ``startup`` at tt (``signoff sim``):
+
+1. CW1 and CW2, MIM from each pair body to VSS, 5 units: function 0.008,
+   0.081 and 0.084 dB, but at tt pm_cmfb 4.8 deg, pm_outer 13.4 deg and
+   pm_replica 1.8 deg.
+2. 10 units: function 0.009, 0.076 and 0.081 dB, latch 39.4 ms at tt;
+   pm_cmfb 39.6 and pm_replica 53.3 deg at tt.
+3. 20 units: function 0.007, 0.062 and 0.081 dB; every margin met (at tt
+   pm_cmfb 54.3, pm_replica 84.7 deg); at tt x_settle 25.5 ms and latch
+   38.0 ms. The full ``signoff run signoff/arlume.toml`` then had one
+   psrr sample (18) out of regulation, outputs at 0.132 and 0.333 V:
+   the extra capacitors change Magic's device order, so the 20 samples
+   are other draws, and the channel's offset leaves regulation in about
+   2 of 100 (``make mc`` of note 7.19: samples 18 and 20).
+
+For the offset, on the schematic netlists (``signoff sim
+signoff/arlume.toml channel --corner tt --at gain=1 --samples 100
+--schematic``): as drawn, 2 of 100 out of regulation; RB of 24 pairs in
+place of 12, 1 of 100 (sample 18, outputs railed with X1 and X2 4 mV
+apart, so the pair's offset has outrun the pseudo-resistors' range, not
+RB's ratio); the pair's and the replica's devices at four times the area
+(W and L doubled), none, but fH 215 Hz at tt; at twice the area (NMOS
+W 2.8, L 5.6; PMOS W 2, L 8.5, the same W/L), none, fH 243, 155 and
+329 Hz at tt, ss and ff. Twice the area is taken, with CW of 20 units.
+
+4. That design: ``stab`` at tt gave pm_cmfb 28.8 deg and pm_replica
+   28.7 deg.
+5. With the CMFB cell's Miller capacitors CF1 and CF2 of 4 units in place
+   of 2: pm_diff 80.0, 108.8 and 67.2 deg, pm_cmfb 68.4, 69.1 and
+   81.4 deg, pm_outer 93.2, 86.6 and 90.8 deg, pm_replica 87.1, 118.7 and
+   109.0 deg at tt, ss and ff. Taken.
+
+``signoff run signoff/arlume.toml`` on the extracted core of this design
+ends SIGNOFF OPEN: function at most 0.31 dB (ff, 32 dB range), gain_hi
+31.76 to 31.90 dB, fh_hi 151.3 Hz at ss (1.3 Hz above its 150 Hz floor; 319.5 Hz
+at most), fl_hi 0.51 Hz at ff, noise 9.3 to 19.0 uVrms, psrr_hi 47.4 dB
+worst of its 20 samples, idd 60.2 to 61.5 nA, thd 0.050 %, x_at_va
+1.80 mV; fl_lo at ss 1394 Hz stays listed. ``signoff run
+signoff/core.toml``: SIGNOFF PASS, body_fwd 3.95 mV at ff (the larger
+pair's drain junctions leak more). The core is 140,630 um2.
+
+Start-up with this design, no corner met: at tt the channel no longer
+enters the second state (x_settle 25.4 ms), but YR ends 20.2 mV low
+after the ramp and 15.5 mV low after the X low start (the ripple's mean),
+and the bodies, now with 10 pF each on the clamp, are 18.5 mV high at
+100 ms; at ss VB ends 13.8 mV low and X's common mode 16.5 mV high at
+100 ms; at ff YR ends 16.2 mV low, x_settle 80.5 ms. An NMOS on each
+body, on while the timer runs, tried on copies of these decks, leaves YR
+17.2 mV low at tt and VB 11.8 mV low at ss: not taken. The start-up rows
+stay listed.
+
+7.21 Mismatch of the final design
+---------------------------------
+
+``make mc`` (``python3 tools/mc.py --samples 100 --schematic``, 100
+fixed-seed samples at tt on the schematic netlists, both ranges) with
+the body clamps, CW1 and CW2 and the pair at twice the area (note 7.20):
+
+- 32 dB range: all 100 samples in regulation; gain 31.69 to 31.91 dB,
+  fH 225 to 273 Hz, fL 0.0021 to 0.0036 Hz, VT 0.231 to 0.238 V, YR 0.229
+  to 0.251 V, supply 55.6 to 68.9 nA. None latches (X's common mode
+  within 15 mV and the outputs' within 50 mV at the end of every start),
+  but in all 100 some node is not within 5 mV by 50 ms: the worst ends
+  are the bodies 20.5 and 21.1 mV high, the output common mode 35.4 mV
+  high and YR 23.8 mV low.
+- 20 dB range: all 100 in regulation; gain 19.91 to 19.97 dB, fH 989 to
+  1498 Hz, fL 0.00053 to 0.00091 Hz, supply 55.7 to 69.5 nA. Samples 28,
+  71 and 83 count as latched because the operating point of their X high
+  start fails (no record); their ramps end in the operating state
+  (sample 28: X's common mode 2.7 mV and the outputs' 1.6 mV off at
+  100 ms). The other 97 are back from every start, but not every node is
+  within 5 mV by 50 ms (the bodies up to 21.1 mV high, YR up to 31.9 mV
+  low).
+
+The second state of note 7.18 is gone from every sample. Listed:
+``mc-latch`` with the three samples and the slow nodes. No sample is out
+of regulation, so ``mc-regulation`` is closed.

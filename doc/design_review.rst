@@ -339,10 +339,9 @@ broken in turn), run at the first two. The channel bench runs at all
 four in both ranges. ``idd`` runs at 27 C and 0.5 V at every corner, as
 its row says, so there only the process differs. Each line below is the
 command's output for that corner (``signoff sim crossings/crossings.toml
-BENCH --corner C --at gain=G --schematic``). They were run with the
-bypasses of design notes 7.13 and before the output short of design notes
-7.15 (MSON and MSOP in the CMFB cell, off outside the start-up), and have
-not been repeated since.
+BENCH --corner C --at gain=G``, with the drawn core extracted, as
+``make crossings`` runs them), for the revision with the body clamps,
+CW1 and CW2 and the pair at twice the area (design notes 7.17 and 7.20).
 
 .. list-table::
    :header-rows: 1
@@ -353,47 +352,42 @@ not been repeated since.
      - Figures
      - Rows
    * - ``idd``, 20 dB range
-     - ``ss_cold_low``
-     - 69.6 nA
+     - ``ss_cold_low``, ``ff_hot_low``
+     - 61.5 nA at both
      - idd met (at most 100 nA)
-   * - ``idd``, 20 dB range
-     - ``ff_hot_low``
-     - 72.5 nA
-     - idd met
    * - ``gmin``, 20 dB range
      - ``ss_cold_low``
-     - gmin 1e-16 against 1e-17: X 0.06 mV, VA 0.05 mV, VB 0.03 mV;
-       lower -3 dB point 29 uHz, moved 0.25%
+     - gmin 1e-16 against 1e-17: X 0.05 mV, VA 0.04 mV, VB 0.04 mV,
+       bodies 0.12 mV; lower -3 dB point 27 uHz, moved 0.68%
      - no row; see below
    * - ``gmin``, 20 dB range
      - ``ff_hot_low``
-     - X 0.13 uV, VA 5 nV; lower -3 dB point 0.153 Hz, moved under
-       0.001%
+     - X 0.23 uV; lower -3 dB point 0.158 Hz, moved under 0.001%
      - no row
    * - ``stab``, 20 dB range
      - ``ss_cold_low``
-     - differential 121 deg, CMFB 75.8 deg, outer 88.0 deg, replica
-       112.8 deg, common-mode path peak -10.4 dB
+     - differential 108.0 deg, CMFB 68.2 deg, outer 85.9 deg, replica
+       118.6 deg, common-mode path peak -9.9 dB
      - all met (at least 45 deg)
    * - ``stab``, 20 dB range
      - ``ff_hot_low``
-     - differential 67.9 deg, CMFB 67.2 deg, outer 89.5 deg, replica
-       107.7 deg, peak -9.4 dB
+     - differential 70.3 deg, CMFB 70.7 deg, outer 90.7 deg, replica
+       107.7 deg, peak -8.9 dB
      - all met
    * - ``channel``, 32 dB range
      - all four
-     - gain 31.71 (``ff_hot_low``) to 31.84 dB; fH 196 Hz
-       (``ss_cold_low``) to 328 Hz; fL 0.00011 to 0.594 Hz
+     - gain 31.27 (``ff_hot_low``) to 31.84 dB; fH 170 Hz
+       (``ss_cold_low``) to 265 Hz; fL 0.00010 to 0.593 Hz
        (``ff_hot_low``); X within 1.80 mV of VA
      - gain_hi, fh_hi, fl_hi, x_at_va met
    * - ``channel``, 20 dB range
      - ``ff_hot_low``, ``ff_rc_high``
-     - gain 19.92 and 19.95 dB; fL 0.153 and 0.101 Hz; fH 1820 and
-       1676 Hz
+     - gain 19.81 and 19.93 dB; fL 0.158 and 0.102 Hz; fH 1377 and
+       1359 Hz
      - fl_lo met
    * - ``channel``, 20 dB range
      - ``ss_cold_low``, ``ss_rc_low``
-     - gain 20.08 and 20.05 dB read at the peak; fL 1926 and 1950 Hz
+     - gain 20.09 and 20.06 dB read at the peak; fL 1407 and 1507 Hz
      - fl_lo missed, as at the locked ss corner (design notes 7.10);
        listed with ``arlume:spec:fl_lo``
 
@@ -413,7 +407,7 @@ its summary of a 20 dB run also lists gain_hi as missed, a row that
 ===============================
 
 The table gives the cases found while the channel was brought through CI
-on the extracted core, numbered K1 to K5. Figures come from ``signoff
+on the extracted core, numbered K1 to K6. Figures come from ``signoff
 sim signoff/arlume.toml BENCH --corner C`` on the extracted core unless
 the row says otherwise.
 
@@ -460,25 +454,40 @@ the row says otherwise.
        68.3 deg; all four margins met. On the schematic netlists pm_cmfb
        at ss stays under 45 deg.
    * - K4
-     - With the bodies floating, the channel at tt ends the start-up
-       ramp and both latched starts in a second state (YR near VSS, VB
-       about 50 mV high), held by the ripple rectified in the error
-       amplifier's mirror; ``make mc`` finds it in all 100 samples of the
-       20 dB range.
+     - With the bodies floating, X reaches each NMOS body at about 0.8 and
+       its common mode drives stage 1 through them: at tt the channel
+       falls from its operating point into a second state under the
+       rail's ripple (YR near VSS, VB about 50 mV high), held by the
+       ripple rectified in the error amplifier's mirror. ``function`` at
+       tt in the 20 dB range: 2.885 dB of gain error in the CI run of
+       commit 9e5deb4; ``make mc`` found it in every sample of the 20 dB
+       range.
      - Fatal
-     - Not mended. Three attempts recorded (design notes 7.18): body
-       capacitors to VSS recover it but, drawn, cost pm_cmfb and
-       pm_replica at tt (35 and 38 deg); YR held during the timer does
-       not. Listed: ``arlume:spec:startup``, ``arlume:spec:x_settle``,
-       ``arlume:spec:latch``, ``mc-latch``.
-     - ``startup --corner tt --at gain=0``: no value (YR 235 mV low, VB
-       51 mV high at 100 ms). ``make mc``: design notes 7.19.
+     - CW1 and CW2, 20 MIM units from each pair body to VSS (X reaches the
+       body at about a fifth), with the CMFB cell's Miller capacitors of
+       4 units; three attempts recorded before (design notes 7.18 and
+       7.20).
+     - ``signoff run signoff/arlume.toml``: function at most 0.31 dB at
+       every corner; at tt the start-up ends in the operating state
+       (x_settle 25.4 ms). ``make mc``: design notes 7.21.
    * - K5
-     - At ff YR's mean sits about 21 mV under its .op value with the
-       rail's ripple on, so the start-up rows, judged against the .op
-       without ripple, miss there.
+     - YR's mean sits 15 to 21 mV under its .op value with the rail's
+       ripple on, so the start-up rows, judged against the .op without
+       ripple, miss at every corner.
      - Serious
-     - Not mended (the ripple's mean on YR, design notes 7.7 and 7.18).
-       Listed with the start-up rows.
-     - ``startup --corner ff --at gain=0``: YR 20.9 mV low at 100 ms; a
-       run from the .op with the ripple alone: 20.6 mV low.
+     - Not mended (the ripple's mean on YR, design notes 7.7, 7.18 and
+       7.20). Listed with the start-up rows.
+     - ``startup --corner ff --at gain=0`` with the clamps: YR 20.9 mV low
+       at 100 ms, and a run from the .op with the ripple alone 20.6 mV
+       low. With CW1 and CW2: 20.2, 16.2 mV low at tt and ff.
+   * - K6
+     - The channel's offset leaves regulation in about 2 of 100 mismatch
+       samples (outputs railed, X1 and X2 4 mV apart: the pair's offset
+       outruns the pseudo-resistors' range).
+     - Serious
+     - The pair's and the replica's devices at twice the area (NMOS W 2.8,
+       L 5.6; PMOS W 2, L 8.5, the same W/L); RB of 24 pairs was tried
+       and left one sample out (design notes 7.20).
+     - ``signoff sim signoff/arlume.toml channel --corner tt --at gain=1
+       --samples 100 --schematic``: none of 100 out of regulation (2 as
+       drawn before). psrr_hi's 20 samples in regulation.

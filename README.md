@@ -18,6 +18,7 @@ output common mode holds. The GAIN pin selects 32 dB (high) or 20 dB
           fbnet                          core (drawn)                     stage2, cmfb
  INP --CIN 40u--+-- X1 --> MP1 gate; CB1 --> MN1 body -- Y1 --> MN3 -- OUTP --+-- 2 pF
                 |          (MN1 = main part on VB + trim part on VT)          |
+                |          (B1: CB1 5u from X1, CW1 20u to VSS, clamp)        |
                 +--CF 1u------------------------------------------- OUTN     |
                 +--CBANK 3u--T-switch (GAIN low) ------------------ OUTN     |
                 +--RFB: tee of LVT pairs, shunt to SB ------------- OUTN     |
