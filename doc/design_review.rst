@@ -122,10 +122,10 @@ The table gives the first review's findings in its own numbering.
        each p-well a body clamp (LVT NMOS, W 4, L 0.5, gate and drain on
        the body, source on VSS) in place of the kit's pw2nd diodes, whose
        model gave round-off for current (design notes 7.17).
-     - ``signoff sim signoff/core.toml core_body --corner tt,ss,ff``
-       (extracted core): fwd_mv 0.69, 0.37 and 3.08 mV (body_fwd, at most
-       5 mV). The 6 nV and 0.7 uV printed before came from the diodes'
-       round-off.
+     - ``signoff run signoff/core.toml`` in the CI run (extracted core):
+       body_fwd 0.76, 0.23 and 3.95 mV at tt, ss and ff (at most 5 mV),
+       with CW1, CW2 and the pair of design notes 7.20. The 6 nV and
+       0.7 uV printed before came from the diodes' round-off.
 
 3. Cases of the second review
 =============================
@@ -203,14 +203,14 @@ the schematic core). The pending key that keeps an open finding visible is named
        7.7 to 7.9 mended; RB's bypass an NMOS on SB (7.13); the outputs
        shorted while the timer runs (7.15). The bench starts from the
        ramp and from both latched states of the first cut.
-     - ``startup --corner tt,ss --at gain=0 --schematic``: startup_ms
-       35.8 and 27.9, x_settle_ms 26.2 and 17.1, latch_ms 30.2 and
-       43.0, all within 50 ms; no latch. At ff the schematic run does not
-       finish (design notes 7.14). In the CI run, on the extracted core,
-       ngspice stops every ramp with "timestep too small" at X2 (15.5 ms
-       at tt, 91.5 ms at ss, 36 us at ff) and no corner gives a value
-       (design notes 7.16). Open: ``arlume:spec:startup``,
-       ``arlume:spec:x_settle``, ``arlume:spec:latch``.
+     - ``startup`` in the CI run (extracted core): no corner gives a
+       startup figure; x_settle 25.4 ms at tt and 80.5 ms at ff, no value
+       at ss; no latched start gives a figure. The channel no longer ends
+       in a second state (K4); what misses is YR's mean under the ripple,
+       15 to 21 mV low at every corner (K5), and at ss VB and X's common
+       mode 14 and 17 mV off at 100 ms (design notes 7.20). ``make mc``:
+       design notes 7.21. Open: ``arlume:spec:startup``,
+       ``arlume:spec:x_settle``, ``arlume:spec:latch``, ``mc-latch``.
    * - S2
      - VMID settles after X's bypass has opened.
      - Serious
@@ -229,21 +229,21 @@ the schematic core). The pending key that keeps an open finding visible is named
        them to SB, a driven reference, until then; what they hold after
        it is their start-up value, and the start-up bench judges that
        against the operating point.
-     - Covered by S1's runs: x_settle_ms 26.2 and 17.1 ms at tt and ss on
-       the schematic; open with S1 at ff and on the extracted core.
+     - Covered by S1's runs: x_settle 25.4 ms at tt in the CI run; open
+       with S1 at ss and ff.
    * - S4
      - The CMFB amplifier's current has no bound.
      - Serious
      - Tail of one MND unit on VN, a copy of IREF at every corner.
      - ``idd`` at 0.5 V, 27 C in the CI run of this revision (``signoff
-       run``, extracted core): 69.7, 69.6 and 72.5 nA at tt, ss and ff in
+       run``, extracted core): 60.2, 61.5 and 61.4 nA at tt, ss and ff in
        the 32 dB range. Closed.
    * - S5
      - The lower -3 dB point misses at ff, 70 C.
      - Serious
      - RFB as a tee of 123 pairs' worth.
      - ``channel`` in the CI run (extracted core), 32 dB range: 0.0033,
-       9.9e-5 and 0.51 Hz at tt, ss and ff. Closed.
+       9.2e-5 and 0.51 Hz at tt, ss and ff. Closed.
    * - S6
      - No operating point at ss, and at ff in the 20 dB range.
      - Serious
@@ -257,17 +257,22 @@ the schematic core). The pending key that keeps an open finding visible is named
      - Slower replica and outer amplifiers, VT coupled to stage 1's
        outputs, CMFB loop without CX and with a halved tail (design notes
        7.3).
-     - ``stab`` in the CI run (schematic core): CMFB 68.8, 76.4 and
-       74.7 deg; outer 91.0, 88.1 and 89.6 deg; replica 86.0, 112.3 and
-       105.0 deg at tt, ss and ff. Closed.
+     - ``stab`` in the CI run (extracted core, design notes 7.17 and
+       7.20): CMFB 68.4, 69.1 and 81.4 deg; outer 93.2, 86.6 and 90.8 deg;
+       replica 87.1, 118.7 and 109.0 deg at tt, ss and ff. Closed. (The
+       figures of the run before, 68.8, 76.4 and 74.7 deg for the CMFB
+       loop on the schematic core, leaned on the kit diodes' round-off:
+       K1, K3.)
    * - G1
      - The pair's offset reaches the outputs times 1 + RFB/RB.
      - Fatal
      - RB is twelve pairs, a tenth of the tee's 123 pairs' worth; the tee's
        shunt keeps X within 5 mV of VA (design notes 7.2).
      - ``psrr`` with 20 samples at tt in the CI run (``signoff run``,
-       extracted core): all 20 samples in regulation, worst PSRR 47.0 dB.
-       ``channel``: x_va_mv 0.42, 0.005 and 1.80 mV at tt, ss and ff.
+       extracted core): all 20 samples in regulation, worst PSRR 47.4 dB.
+       ``channel``: x_va_mv 0.42, 0.004 and 1.80 mV at tt, ss and ff. The
+       pair at twice the area keeps every ``make mc`` sample in regulation
+       (K6).
        Closed as planned; the offset still depends on the
        pseudo-resistors' saturation, and before the DC path takes over
        the offset reaches the outputs through the capacitive gain
@@ -276,10 +281,9 @@ the schematic core). The pending key that keeps an open finding visible is named
      - The trim parts on VT do not follow VB.
      - Fatal
      - VT's capacitor returns to VB, and VT is also coupled to Y1 and Y2.
-     - ``function`` in the CI run (extracted core): 0.089 dB of gain error
-       with ripple at tt in the 32 dB range, 0.19 dB at ss. Closed at tt;
-       the ss and ff runs of the 20 dB range and ff of the 32 dB range did
-       not finish (design notes 7.16).
+     - ``function`` in the CI run (extracted core): gain error with ripple
+       0.088, 0.16 and 0.31 dB in the 32 dB range and 0.010, 0.079 and
+       0.077 dB in the 20 dB range at tt, ss and ff. Closed.
    * - G3
      - The open bypass conducts more than RB at ff, 70 C.
      - Serious
@@ -301,7 +305,8 @@ the schematic core). The pending key that keeps an open finding visible is named
      - Serious
      - 50 units of MIM from VDD to VB. The ramp then lifts VB to VDD, so
        VB has a start-up bypass to VN (design notes 7.4).
-     - ``function`` at tt, as G2. Closed.
+     - ``function``, as G2. Closed for the edges; the mean that the
+       ripple leaves on YR is K5.
    * - G5
      - The VA servo's crossover spreads 1600 times.
      - Serious
@@ -315,8 +320,11 @@ the schematic core). The pending key that keeps an open finding visible is named
        and 7.11). With no loop there is no crossover to spread.
      - ``startup --corner tt --at gain=0 --schematic``, with the NMOS
        bypasses and before the output short of design notes 7.15: VA
-       within 2.0 mV of its operating point from 5 ms to 100 ms. ``idd``
-       at ss, 27 C in the CI run (extracted core): 69.6 nA. Closed.
+       within 2.0 mV of its operating point from 5 ms to 100 ms. In the
+       CI run of this revision (extracted core, tt): VA within 1.2 mV
+       from 5 to 20 ms, 3.1 mV low at 50 ms and 5.0 mV low at 100 ms.
+       ``idd`` at ss, 27 C in the same run: 61.5 nA. Closed for the
+       crossover; VA's drift after the release stands with S1.
 
 5. Crossings
 ============

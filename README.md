@@ -40,54 +40,54 @@ range uses CIN/CF = 40 and the 20 dB range CIN/(CF + CBANK) = 10.
 
 The table lists the figures of the specification's rows from the last CI
 run, `.ci/run` on a fresh clone of this revision, which runs
-`signoff run signoff/arlume.toml` through `make test`. The drawn core is
-extracted (capacitance only) and simulated inside the channel with the
-schematic netlists of the other cells, except in the stability bench,
-which breaks loops inside the core and so runs the core's schematic. The
-corners are tt (27 C, 0.5 V), ss (0 C, 0.45 V) and ff (70 C, 0.55 V).
-"No value" means that the bench gave no figure: its simulation stopped or
-did not finish within the bench's time. Rows not met are listed with
-their reasons in `signoff/pending`.
+`signoff run signoff/arlume.toml` through `make test`. Every row runs on
+the drawn core extracted by Magic (capacitance only), simulated inside the
+channel with the schematic netlists of the other cells; the stability
+bench breaks its loops in that extracted core too. The corners are tt
+(27 C, 0.5 V), ss (0 C, 0.45 V) and ff (70 C, 0.55 V). "No value" means
+that the bench gave no figure because some judged node had not settled.
+Rows not met are listed with their reasons in `signoff/pending`.
 
-**That CI run failed.** `signoff run signoff/arlume.toml` ended with
-SIGNOFF FAIL: the function row, met at every corner in an earlier run, had
-no value at ss and ff (two runs not finished in 60 minutes, one stopped
-by ngspice's "timestep too small"; design notes 7.16). It was run twice,
-the second time with nothing else on the machine, with the same figures
-and the same failure; each took 61 minutes on eight cores.
-`signoff run signoff/core.toml` ended with SIGNOFF PASS.
+That CI run took 3 minutes 38 seconds on eight cores and passed:
+`signoff run signoff/arlume.toml` ended SIGNOFF OPEN (everything that
+failed stands in `signoff/pending`) and `signoff run signoff/core.toml`
+ended SIGNOFF PASS.
 
 | row | limit | tt | ss | ff | netlist | met |
 |---|---|---|---|---|---|---|
-| function_tt, gain error (32 / 20 dB range) | at most 1 dB | 0.089 / 0.003 dB | | | extracted core | yes |
-| function, gain error (32 / 20 dB range) | at most 1 dB | 0.089 / 0.003 dB | 0.19 dB / no value | no value / no value | extracted core | no (CI fails) |
-| gain_hi, 32 dB range at 10 Hz | 31 to 33 dB | 31.90 dB | 31.82 dB | 31.76 dB | extracted core | yes |
-| fh_hi, upper -3 dB point | at least 150 Hz | 275 Hz | 171 Hz | 382 Hz | extracted core | yes |
-| fl_hi, lower -3 dB point, 32 dB range | at most 1 Hz | 0.0033 Hz | 0.000099 Hz | 0.51 Hz | extracted core | yes |
-| fl_lo, lower -3 dB point, 20 dB range | at most 1 Hz | 0.00085 Hz | 1683 Hz (peak) | 0.13 Hz | extracted core | no, listed |
-| pm_diff, differential loop, 20 dB range | at least 45 deg | 80.9 deg | 99.4 deg | 67.8 deg | schematic | yes |
-| pm_cmfb, CMFB loop | at least 45 deg | 68.8 deg | 76.4 deg | 74.7 deg | schematic | yes |
-| pm_outer_cm, outer CM loop | at least 45 deg | 91.0 deg | 88.1 deg | 89.6 deg | schematic | yes |
-| pm_replica, replica-bias loop | at least 45 deg | 86.0 deg | 112.3 deg | 105.0 deg | schematic | yes |
+| function_tt, gain error (32 / 20 dB range) | at most 1 dB | 0.088 / 0.010 dB | | | extracted core | yes |
+| function, gain error (32 / 20 dB range) | at most 1 dB | 0.088 / 0.010 dB | 0.16 / 0.079 dB | 0.31 / 0.077 dB | extracted core | yes |
+| gain_hi, 32 dB range at 10 Hz | 31 to 33 dB | 31.90 dB | 31.83 dB | 31.76 dB | extracted core | yes |
+| fh_hi, upper -3 dB point | at least 150 Hz | 237 Hz | 151 Hz | 320 Hz | extracted core | yes |
+| fl_hi, lower -3 dB point, 32 dB range | at most 1 Hz | 0.0033 Hz | 0.000092 Hz | 0.51 Hz | extracted core | yes |
+| fl_lo, lower -3 dB point, 20 dB range | at most 1 Hz | 0.00085 Hz | 1394 Hz (peak) | 0.13 Hz | extracted core | no, listed |
+| pm_diff, differential loop, 20 dB range | at least 45 deg | 80.0 deg | 108.8 deg | 67.2 deg | extracted core | yes |
+| pm_cmfb, CMFB loop | at least 45 deg | 68.4 deg | 69.1 deg | 81.4 deg | extracted core | yes |
+| pm_outer_cm, outer CM loop | at least 45 deg | 93.2 deg | 86.6 deg | 90.8 deg | extracted core | yes |
+| pm_replica, replica-bias loop | at least 45 deg | 87.1 deg | 118.7 deg | 109.0 deg | extracted core | yes |
 | startup, after a 1 ms ramp | at most 50 ms | no value | no value | no value | extracted core | no, listed |
-| noise_hi, 1 to 150 Hz, input-referred | at most 40 uVrms | 9.3 uVrms | 9.6 uVrms | 15.0 uVrms | extracted core | yes |
-| psrr_hi at 100 Hz, worst of 20 samples | at least 35 dB | 47.0 dB | | | extracted core | yes |
-| idd_hi at 0.5 V, 27 C | at most 100 nA | 69.7 nA | 69.6 nA | 72.5 nA | extracted core | yes |
-| idd_lo at 0.5 V, 27 C | at most 100 nA | 70.0 nA | 69.6 nA | 72.5 nA | extracted core | yes |
+| noise_hi, 1 to 150 Hz, input-referred | at most 40 uVrms | 9.3 uVrms | 9.3 uVrms | 19.0 uVrms | extracted core | yes |
+| psrr_hi at 100 Hz, worst of 20 samples | at least 35 dB | 47.4 dB | | | extracted core | yes |
+| idd_hi at 0.5 V, 27 C | at most 100 nA | 60.2 nA | 61.5 nA | 61.4 nA | extracted core | yes |
+| idd_lo at 0.5 V, 27 C | at most 100 nA | 60.2 nA | 61.5 nA | 61.5 nA | extracted core | yes |
 | model_fh, model against transistors | at most 15% | not built | | | | no, listed |
-| noise_hi_stretch (stretch) | at most 25 uVrms | 9.3 uVrms | 9.6 uVrms | 15.0 uVrms | extracted core | yes |
-| thd_hi, 5 mVpk at 10 Hz (stretch) | under 1% | 0.085% | | | extracted core | yes |
-| x_at_va, X against VA at the operating point (project's own) | at most 5 mV | 0.42 mV | 0.005 mV | 1.80 mV | extracted core | yes |
-| x_settle, X common mode after a 1 ms ramp (project's own) | at most 50 ms | no value | no value | no value | extracted core | no, listed |
+| noise_hi_stretch (stretch) | at most 25 uVrms | 9.3 uVrms | 9.3 uVrms | 19.0 uVrms | extracted core | yes |
+| thd_hi, 5 mVpk at 10 Hz (stretch) | under 1% | 0.050% | | | extracted core | yes |
+| x_at_va, X against VA at the operating point (project's own) | at most 5 mV | 0.42 mV | 0.004 mV | 1.80 mV | extracted core | yes |
+| x_settle, X common mode after a 1 ms ramp (project's own) | at most 50 ms | 25.4 ms | no value | 80.5 ms | extracted core | no, listed |
 | latch, recovery from the latched states (project's own) | at most 50 ms | no value | no value | no value | extracted core | no, listed |
-| body_fwd, core alone (signoff/core.toml) | at most 5 mV | | | 0.00068 mV (worst) | extracted core | yes |
+| body_fwd, core alone (signoff/core.toml) | at most 5 mV | 0.76 mV | 0.23 mV | 3.95 mV | extracted core | yes |
 
-On the schematic netlists the start-up rows are met at tt and ss
-(`signoff sim signoff/arlume.toml startup --corner tt,ss --at gain=0
---schematic`: startup 35.8 and 27.9 ms, x_settle 26.2 and 17.1 ms, latch
-30.2 and 43.0 ms); at ff that run does not finish (design notes 7.14).
-On the extracted core each ramp stopped with "timestep too small" (design
-notes 7.16).
+The start-up rows miss because some judged node is still more than 5 mV
+from its operating point at the end of each record: YR sits 15 to 21 mV
+low at every corner, the mean that the rail's ripple leaves on it, where
+the bench judges against the .op without ripple; at ss VB and X's common
+mode are 14 and 17 mV off at 100 ms (design notes 7.18 and 7.20). The
+channel no longer falls into a second state: `make mc` (100 samples at
+tt in each range, schematic netlists) finds every sample in regulation,
+none latched in the 32 dB range and three counted as latched in the
+20 dB range only because one of their latched starts has no operating
+point (design notes 7.21).
 
 The x_at_va, x_settle and latch rows are the project's own, in
 `signoff/arlume.toml`: they keep cases of the design review (C2, C1 and
@@ -140,8 +140,8 @@ current, regulation, and the start-up bench's ramp and latched-start
 times), with the count of samples out of regulation and of samples that
 latch or do not settle in 50 ms. `make crossings` runs the off-CI corners
 of `crossings/crossings.toml` (the transistors' extremes at 0.45 V, and
-the passives against the transistors); the design review, section 5,
-gives its results. `make core` draws the core with Magic into
+the passives against the transistors) with the drawn core extracted; the
+design review, section 5, gives its results. `make core` draws the core with Magic into
 `build/layout/core.gds`, `make lvs` and `make pex` run the sign-off's
 match and extraction on it, and `make picture` redraws
 `doc/core_layout.png`. `make longrun` exits with an error until the model
