@@ -48,7 +48,7 @@ bench breaks its loops in that extracted core too. The corners are tt
 that the bench gave no figure because some judged node had not settled.
 Rows not met are listed with their reasons in `signoff/pending`.
 
-That CI run took 3 minutes 38 seconds on eight cores and passed:
+That CI run took 3 minutes 41 seconds on eight cores and passed:
 `signoff run signoff/arlume.toml` ended SIGNOFF OPEN (everything that
 failed stands in `signoff/pending`) and `signoff run signoff/core.toml`
 ended SIGNOFF PASS.
