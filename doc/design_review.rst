@@ -14,7 +14,9 @@ circuit work, and a second review of the plan added two cases on start-up
 and on the DC level of X. Each finding is listed below with its failing
 case, its severity, the fix taken or the reason it is still open, and the
 run that covers it. Runs are ``signoff sim signoff/arlume.toml BENCH``
-(or ``signoff run``) on the schematic netlists. A corner is written as
+(or ``signoff run``): on the schematic netlists in sections 2 and 3,
+with the drawn core extracted in sections 4 to 6 unless a row says
+otherwise. A corner is written as
 process, temperature and supply (tt is 27 C, 0.5 V; ss is 0 C, 0.45 V;
 ff is 70 C, 0.55 V). "No value" means that the bench refused to print its
 figure because the operating point failed or was out of regulation.
