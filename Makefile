@@ -21,8 +21,8 @@ include mk/netlist.mk
 gain_hi := 1
 gain_lo := 0
 GAIN_VALUE = $(or $(gain_$(GAIN)),$(error GAIN must be hi or lo))
-AT = gain=$(GAIN_VALUE)$(if $(VDD),$(comma)vdd=$(VDD))$(if $(T),$(comma)temp=$(T))
-comma := ,
+# one --at a condition: commas inside one --at make a sweep of that name
+AT = --at gain=$(GAIN_VALUE)$(if $(VDD), --at vdd=$(VDD))$(if $(T), --at temp=$(T))
 
 SIM = $(SIGNOFF) sim $(CONFIG)
 RUNS = build/signoff/arlume.sim.$(1)/spec/$(1)
@@ -35,29 +35,29 @@ all: netlists
 # Simulations of the whole channel
 # ----------------------------------------------------------------------
 
-channel: netlists
-	$(SIM) channel --corner $(CORNER) --at $(AT)
+channel: netlists core
+	$(SIM) channel --corner $(CORNER) $(AT)
 
-stab: netlists
-	$(SIM) stab --corner $(CORNER) --at $(AT)
-	$(SIM) startup --corner $(CORNER) --at $(AT)
+stab: netlists core
+	$(SIM) stab --corner $(CORNER) $(AT)
+	$(SIM) startup --corner $(CORNER) $(AT)
 	@for run in $(call RUNS,startup)/*/; do \
 	  echo "start-up, $$run (mV from the operating point, 1 ms means)"; \
 	  $(PYTHON) -m measure.startup --table $$run/startup_op.raw $$run/startup.raw; \
 	done
 
-noise: netlists
-	$(SIM) noise --corner $(CORNER) --at $(AT)
+noise: netlists core
+	$(SIM) noise --corner $(CORNER) $(AT)
 
-psrr: netlists
-	$(SIM) psrr --corner $(CORNER) --at $(AT) --samples 20
+psrr: netlists core
+	$(SIM) psrr --corner $(CORNER) $(AT) --samples 20
 
-mc: netlists
+mc: netlists core
 	$(PYTHON) tools/mc.py --samples $(SAMPLES) --schematic
 
-gmin: netlists
+gmin: netlists core
 	@status=0; for corner in tt ss ff; do \
-	  $(SIM) gmin --corner $$corner --at $(AT) || status=1; \
+	  $(SIM) gmin --corner $$corner $(AT) || status=1; \
 	done; exit $$status
 
 # The crossings of crossings/crossings.toml, off CI, with the drawn core
