@@ -38,7 +38,10 @@ def run(program, measurement):
     """Print figures as 'name = value', or one error line and exit status 1.
 
     A figure whose value is a MeasureError has none: it is named on stderr
-    and the status is 1, while the figures that have a value are printed.
+    with its reason and left out, while the figures that have a value are
+    printed and the status stays 0, so the sign-off judges each figure on
+    its own and reports the missing one as not measured. With no figure at
+    all the status is 1.
     """
     try:
         figures = measurement()
@@ -49,11 +52,11 @@ def run(program, measurement):
         print(f"{program}: {error}", file=sys.stderr)
         return 1
 
-    status = 0
+    printed = 0
     for name, value in figures.items():
         if isinstance(value, MeasureError):
             print(f"{program}: {name}: {value}", file=sys.stderr)
-            status = 1
         else:
             print(f"{name} = {value:.6g}")
-    return status
+            printed += 1
+    return 0 if printed else 1

@@ -55,14 +55,22 @@ def window_mean(time, signal, window):
 # through RB, the slowest path of the start-up (design review, case C1).
 FIGURES = {"startup_ms": None, "x_settle_ms": ("xcm",)}
 
+# A supply record is judged from the moment the rail is back: the last
+# sample more than this below its final 1 ms mean, clear of the ripple.
+RAIL_MARGIN = 0.03
 
-def node_times(op_path, tran_path, window, tolerance):
-    """Settling time of each node, or the reason it has none."""
-    targets = operating_point(op_path)
+
+def record(tran_path):
     plot = load(tran_path, "time")
     time = plot.vector("time").real
     if len(time) < 2 or np.any(np.diff(time) < 0):
         raise MeasureError(f"{tran_path}: time is not increasing")
+    return plot, time
+
+
+def node_times(targets, tran_path, window, tolerance):
+    """Settling time of each node, or how far it ends from its target."""
+    plot, time = record(tran_path)
     if time[-1] - time[0] < 2 * window:
         raise MeasureError(f"{tran_path}: record is shorter than two windows")
 
@@ -74,40 +82,81 @@ def node_times(op_path, tran_path, window, tolerance):
         grid, mean = window_mean(time, plot.vector(signals[name]).real, window)
         outside = np.flatnonzero(np.abs(mean - target) > tolerance)
         if outside.size and outside[-1] == len(grid) - 1:
-            times[name] = MeasureError(f"{name} ends {1e3 * (mean[-1] - target):+.1f} mV "
-                                       "from its operating point")
+            times[name] = 1e3 * (mean[-1] - target)
         elif outside.size:
-            times[name] = grid[outside[-1] + 1]
+            times[name] = (grid[outside[-1] + 1],)
         else:
-            times[name] = time[0]
+            times[name] = (time[0],)
     return times
 
 
-def slowest(times, nodes):
-    """Latest settling time of the nodes in ms, or the first reason one has none."""
+def rail_up(tran_path, rail, window):
+    """Time after which the rail stays within RAIL_MARGIN of its final mean."""
+    plot, time = record(tran_path)
+    signals = {bare(name): name for name in plot.names[1:]}
+    if rail not in signals:
+        raise MeasureError(f"{tran_path}: no vector {rail}")
+    supply = plot.vector(signals[rail]).real
+    _, mean = window_mean(time, supply, window)
+    low = np.flatnonzero(supply < mean[-1] - RAIL_MARGIN)
+    if not low.size:
+        raise MeasureError(f"{tran_path}: {rail} never leaves its final level")
+    if low[-1] == len(time) - 1:
+        raise MeasureError(f"{tran_path}: {rail} is not back at the end of the record")
+    return time[low[-1] + 1]
+
+
+def slowest(times, nodes, since=0.0):
+    """Latest settling time of the nodes in ms after since, or a MeasureError
+    that names every node still off at the end with its distance."""
     judged = list(times) if nodes is None else list(nodes)
     missing = [node for node in judged if node not in times]
     if missing:
-        raise MeasureError(f"no node {missing[0]} in the operating-point file")
-    failed = [times[node] for node in judged if isinstance(times[node], MeasureError)]
-    return failed[0] if failed else 1e3 * max(times[node] for node in judged)
+        return MeasureError(f"no node {missing[0]} in the operating-point file")
+    off = [f"{node} {times[node]:+.1f} mV" for node in judged
+           if not isinstance(times[node], tuple)]
+    if off:
+        return MeasureError("at the end of the record " + ", ".join(off)
+                            + " from the operating point")
+    return 1e3 * max(0.0, max(times[node][0] for node in judged) - since)
 
 
-def settling(op_path, tran_path, window, tolerance, latched=()):
-    """Each figure in ms, or the first reason it has no value."""
-    times = node_times(op_path, tran_path, window, tolerance)
-    figures = {figure: slowest(times, nodes) for figure, nodes in FIGURES.items()}
+def judged(targets, path, window, tolerance, nodes, since=None, rail=None):
+    """One record's figure, or the MeasureError that says why it has none."""
+    try:
+        times = node_times(targets, path, window, tolerance)
+        start = rail_up(path, rail, window) if rail else 0.0
+    except (MeasureError, OSError) as error:
+        return MeasureError(str(error))
+    return slowest(times, nodes, start)
+
+
+def settling(op_path, tran_path, window, tolerance, latched=(), rail=None):
+    """Each figure in ms, or the reason it has no value.
+
+    Each record gives its own figures: a latched start that has no record
+    leaves latch_ms without a value and the ramp's figures as they are.
+    With rail, the record is a supply case, judged from the moment the rail
+    is back (settle_ms)."""
+    targets = operating_point(op_path)
+    if rail:
+        figures = {"settle_ms": judged(targets, tran_path, window, tolerance, None,
+                                       rail=rail)}
+    else:
+        figures = {figure: judged(targets, tran_path, window, tolerance, nodes)
+                   for figure, nodes in FIGURES.items()}
 
     # starts from a latched state: every node, the slowest record sets the figure
     if latched:
         results = []
         for path in latched:
-            result = slowest(node_times(op_path, path, window, tolerance), None)
+            result = judged(targets, path, window, tolerance, None)
             if isinstance(result, MeasureError):
                 result = MeasureError(f"{Path(path).name}: {result}")
             results.append(result)
         failed = [result for result in results if isinstance(result, MeasureError)]
-        figures["latch_ms"] = failed[0] if failed else max(results)
+        figures["latch_ms"] = MeasureError("; ".join(map(str, failed))) if failed \
+            else max(results)
     return figures
 
 
@@ -145,6 +194,9 @@ def main(argv=None):
                         help="band around each operating point (default 5 mV)")
     parser.add_argument("--latched", metavar="TRANRAWFILE", nargs="+", default=[],
                         help="records started from latched states, judged into latch_ms")
+    parser.add_argument("--rail", metavar="VECTOR",
+                        help="supply vector of a supply case: settle_ms counts from "
+                             "the moment that it is back")
     parser.add_argument("--table", action="store_true",
                         help="print each node's offset over time instead of the figure")
     args = parser.parse_args(argv)
@@ -156,7 +208,8 @@ def main(argv=None):
             return 1
         return 0
     return run(parser.prog, lambda: settling(args.oprawfile, args.tranrawfile,
-                                             args.window, args.tolerance, args.latched))
+                                             args.window, args.tolerance, args.latched,
+                                             args.rail))
 
 
 if __name__ == "__main__":

@@ -71,11 +71,12 @@ def test_stuck_node_is_not_settled(tmp_path):
 
 
 def test_other_node_off_keeps_x_figure(tmp_path):
+    # a figure without a value is left out, and the others stay printed
     vmid = np.full(len(TIME), 0.20)
     xcm = settle(0.05, 0.20, 2e-3)
     status, figures = measure(*files(tmp_path, vmid, xcm))
 
-    assert status == 1
+    assert status == 0
     assert set(figures) == {"x_settle_ms"}
     assert figures["x_settle_ms"] == pytest.approx(2 * np.log(30) + LAG, abs=0.1)
 
@@ -113,12 +114,60 @@ def test_latched_record_stuck_has_no_latch(tmp_path):
     stuck = latched(tmp_path, "low.raw", settle(0.25, 0.0, 1e-3), np.full(len(TIME), 0.03))
     status, figures = measure(op, tran, "--latched", stuck)
 
-    assert status == 1
+    assert status == 0
     assert "latch_ms" not in figures
     assert set(figures) == {"startup_ms", "x_settle_ms"}
 
 
-def test_latched_record_missing_fails(tmp_path):
+def test_latched_record_missing_has_no_latch(tmp_path):
     op, tran = files(tmp_path, settle(0.25, 0.0, 1e-3), settle(0.05, 0.20, 1e-3))
+    status, figures = measure(op, tran, "--latched", tmp_path / "none.raw")
 
-    assert measure(op, tran, "--latched", tmp_path / "none.raw") == (1, {})
+    assert status == 0
+    assert set(figures) == {"startup_ms", "x_settle_ms"}
+
+
+def test_garbled_latched_record_has_no_latch(tmp_path):
+    op, tran = files(tmp_path, settle(0.25, 0.0, 1e-3), settle(0.05, 0.20, 1e-3))
+    garbled = tmp_path / "low.raw"
+    garbled.write_text("Title: cut\nPlotname: Transient Analysis\nNo. Variables: 3\n")
+    status, figures = measure(op, tran, "--latched", garbled)
+
+    assert status == 0
+    assert "latch_ms" not in figures
+
+
+# ---- Supply cases -----------------------------------------------------------
+
+def supply(tmp_path, back, tau):
+    """The rail dips to 0.2 V from 5 ms until back; xcm is knocked 100 mV
+    off at the dip and returns with tau once the rail is back."""
+    rail = np.where((TIME > 5e-3) & (TIME < back), 0.2, 0.5)
+    xcm = np.where(TIME < back, 0.15, 0.05 + 0.10 * np.exp(-(TIME - back) / tau))
+    xcm[TIME < 5e-3] = 0.05
+    op = tmp_path / "op.raw"
+    tran = tmp_path / "supply.raw"
+    write(op, [Plot("op", "Operating Point",
+                    {name: np.array([value]) for name, value in TARGETS.items()})])
+    write(tran, [Plot("tran", "Transient Analysis",
+                      {"time": TIME, "rail": rail, "vmid": np.full(len(TIME), 0.25),
+                       "xcm": xcm})])
+    return op, tran
+
+
+@pytest.mark.parametrize("back, tau", [(7e-3, 2e-3), (20e-3, 4e-3)])
+def test_supply_case_counts_from_the_rail(tmp_path, back, tau):
+    # xcm enters the 5 mV band tau ln(20) after the rail is back
+    status, figures = measure(*supply(tmp_path, back, tau), "--rail", "rail")
+
+    assert status == 0
+    assert set(figures) == {"settle_ms"}
+    assert figures["settle_ms"] == pytest.approx(1e3 * tau * np.log(20) + LAG, abs=0.1)
+
+
+def test_supply_case_without_a_rail_vector_fails(tmp_path):
+    assert measure(*supply(tmp_path, 7e-3, 2e-3), "--rail", "vdd") == (1, {})
+
+
+def test_supply_case_rail_still_down_fails(tmp_path):
+    assert measure(*supply(tmp_path, 2.0, 2e-3), "--rail", "rail") == (1, {})
