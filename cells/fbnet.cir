@@ -15,20 +15,24 @@ XCF2 X2 OUTP sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 ; matches CF1
 XCK1 X1 P1 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=3 ; 3 units, 20 dB with CF1
 XCK2 X2 P2 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=3 ; matches CK1
 
-* T-switch, series gates
-XMTN1 P1 GB OUTN VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ; on in the 20 dB range
-XMTP1 P1 GAIN OUTN VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ; on in the 20 dB range
-XMTN2 P2 GB OUTP VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ; matches MTN1
-XMTP2 P2 GAIN OUTP VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ; matches MTP1
+* T-switch, series devices
+* Each series NMOS is a dynamic-threshold device, its p-well on GB in its
+* own deep n-well on VDD. A transmission gate at the output common mode has
+* too little drive at ss and its PMOS leaks at ff, 70 C.
+* When on, the p-well forward-biases the drain and source junctions by VDD
+* less VMID. At ff, 70 C that puts 0.5 nA and 13 nS on each of the output
+* and the plate, and the 20 dB range loses 0.3 dB of gain there.
+XMTN1 P1 GB OUTN GB sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=1 ; 2 MOhm at ss, bank corner 52 kHz
+XMTN2 P2 GB OUTP GB sky130_fd_pr__nfet_01v8_lvt L=1 W=20 nf=1 ; matches MTN1
 
 * T-switch, shunts
-XMSN1 P1 GAIN VMID VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ; on in the 32 dB range
-XMSP1 P1 GB VMID VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ; on in the 32 dB range
+XMSN1 P1 GAIN VMID VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ; with MSP1 0.5 MOhm at ff, against 8 TOhm in the off series NMOS
+XMSP1 P1 GB VMID VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ; small to keep its leak low in the 20 dB range
 XMSN2 P2 GAIN VMID VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 ; matches MSN1
 XMSP2 P2 GB VMID VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ; matches MSP1
 
 * GAIN inverter
-XMGP GB GAIN VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ; static pin, standard Vt for low leakage
+XMGP GB GAIN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ; LVT to hold GB against the p-wells' junctions at ss
 XMGN GB GAIN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ; static pin, standard Vt for low leakage
 
 * feedback pseudo-resistor tees, typed out by tools/chain.py
