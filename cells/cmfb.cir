@@ -12,8 +12,8 @@ XMRC2A RC2 OUTN OUTN OUTN sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches
 XMRC2B RC2 CM CM CM sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; matches MRC1B
 
 * CMFB amplifier
-XMCT CS VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=1 ; tail, one MND unit, 0.5 nA, sets the loop's crossover
-XMCI1 DA CM CS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 mult=16 ; W/L 80, keeps CS 0.05 V above VSS at ss with VMID 0.21 V
+XMCT CS VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 mult=3 ; three MND units, 1.5 nA, gain for the loop's lower crossover at ss
+XMCI1 DA CM CS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 mult=16 ; W/L 80, CS only 24 mV above VSS at ss, where the tail carries 1.0 nA
 XMCI2 DB VMID CS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 mult=16 ; matches MCI1
 XMCL1 DA DA VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=2 ; half the unit density, DA 0.06 V above CS at ss
 XMCL2 DB DB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=2 ; matches MCL1
@@ -23,12 +23,13 @@ XMCD NE NE VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ; MND unit
 XMCO3 CMC NE VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1 ; matches MCD, sinks from CMC
 
 * CMFB compensation
-XCF1 CMC OUTP sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=4 ; 2 pF Miller capacitor across MP3, splits CMC from the outputs; 1 pF left 29 deg at tt with CW1 and the pair of twice the area (design notes 7.20)
-XCF2 CMC OUTN sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=4 ; matches CF1
+XCF1 CMC OUTP sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=9 ; 4.5 pF across MP3, keeps the upper crossover clear of the common-mode peak near 0.8 kHz at tt
+XCF2 CMC OUTN sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=9 ; matches CF1
 
 * outer common-mode amplifier
-XMOA1 VT CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; MP3 copy at about 45 pA, slow outer loop
-XMOA2 VT VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 nf=1 ; MND copy at about 50 pA
+XMOA1 VT CMC VTS VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; with MOA1B an MP3 copy at about 25 pA, half the outer loop's gain for pm_cmfb at ss
+XMOA1B VTS CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; stacked, L 20 is the longest the kit bins
+XMOA2 VT VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=16 W=0.42 nf=1 ; MND copy at about 25 pA, 20 at ss and 32 at ff
 
 * start-up bypasses of the sense pseudo-resistors
 XMSC1N CM ST OUTP VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 nf=1 ; long and narrow: its off leakage stays under the sense pairs' current, which sets CM

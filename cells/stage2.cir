@@ -12,12 +12,14 @@ XMP3 OUTP CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=15 ; 1.5 t
 XMP4 OUTN CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=6 W=1.4 nf=1 mult=15 ; matches MP3
 
 * Miller compensation
-* The nulling device is a PMOS with its gate on VSS, because an NMOS with
-* its gate on VDD is all but off at ss (14 GOhm at 0.45 V, 0 C).
-XCC1 OUTP CZ1 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=6 ; 3 pF, fH at least 165 Hz in the 32 dB range
-XCC2 OUTN CZ2 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=6 ; matches CC1
-XMZ1 CZ1 VSS Y1 VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ; 130 MOhm at ss, 19 at tt, 4 at ff
-XMZ2 CZ2 VSS Y2 VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=1 ; matches MZ1
+* The nulling device is an NMOS on the output side with its gate on VDD,
+* so its gate drive is VDD less the output common mode. That falls towards
+* ff with the threshold, and the resistance spreads 3 to 1 from ss to tt
+* against 7 to 1 for a PMOS on Y with its gate on VSS.
+XCC1 CZ1 Y1 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=6 ; 3 pF, fH 174 Hz at ss in the 32 dB range
+XCC2 CZ2 Y2 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=6 ; matches CC1
+XMZ1 OUTP VDD CZ1 VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=21 nf=1 ; 49 MOhm at ss, 16 at tt, 4.4 at ff, under 55 for pm_diff at ss and over 15 for pm_cmfb at tt
+XMZ2 OUTN VDD CZ2 VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=21 nf=1 ; matches MZ1
 
 * wire loads
 CWO1 OUTP VSS 50f ; wire load estimate
