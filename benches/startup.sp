@@ -10,9 +10,11 @@ vrip  vrip 0    pulse({-0.01*ripple} {0.01*ripple} 0.5m 1u 1u 499u 1m)
 
 * latched states, from the first cut's ramps; all zero on the ramp, which
 * starts from zero anyway
-.param latch=0 xic=0 yic=0 oic=0 tic=0
+.param xic=0 yic=0 oic=0 tic=0
 .ic v(xdut.x1)={xic} v(xdut.x2)={xic} v(xdut.y1)={yic} v(xdut.y2)={yic}
-.ic v(outp)={oic} v(outn)={oic} v(xdut.xcore.str)={tic}
+.ic v(outp)={oic} v(outn)={oic}
+* timer re-armed: the first timer empty, both holds asserted
+.ic v(xdut.xcore.stra)=0 v(xdut.xcore.sa)={tic} v(xdut.st)={tic} v(xdut.xcore.str)={tic}
 
 * electrodes at rest
 vsp  sp body 0

@@ -1068,3 +1068,323 @@ the body clamps, CW1 and CW2 and the pair at twice the area (note 7.20):
 The second state of note 7.18 is gone from every sample. Listed:
 ``mc-latch`` with the three samples and the slow nodes. No sample is out
 of regulation, so ``mc-regulation`` is closed.
+
+7.22 The gain bank's switch and the 20 dB range at ss
+-----------------------------------------------------
+
+The series transmission gate of the bank (``W = 1``, ``L = 1``) sits at
+the output common mode, so at ss each of its devices has about 0.2 V of
+gate drive and the gate measured 1.78 GOhm, against CBANK's 1.5 pF: the
+bank dropped out above about 50 Hz and fl_lo read 1394 Hz around the
+resulting peak. One-off decks of the switch alone (kit models of
+``libs.tech/combined``, 1 mV across, both ends at the corner's VMID)
+gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device (W x L)
+     - ss 0 C 0.45 V, on
+     - ff 70 C 0.55 V, on
+     - ff 70 C 0.55 V, off
+     - ff 70 C 0.45 V, off
+   * - TG 1 x 1 (old series gate and the shunt)
+     - 1.78 GOhm
+     - 489 kOhm
+     - 25 GOhm
+     - 3.5 GOhm
+   * - TG 40 x 0.35
+     - 13.9 MOhm
+     - 2.1 kOhm
+     - 43 MOhm
+     - 6.9 MOhm
+   * - TG 40 x 1
+     - 28.5 MOhm
+     - 25.5 kOhm
+     - 3.5 GOhm
+     - 490 MOhm
+   * - NMOS 40 x 0.35, body on VSS
+     - 39 MOhm
+     - 1.4 MOhm
+     - 1.8 TOhm
+     - 0.56 TOhm
+   * - PMOS 40 x 0.35, body on VDD
+     - 21 MOhm
+     - 2.2 kOhm
+     - 43 MOhm
+     - 6.9 MOhm
+   * - NMOS 20 x 1, body on its gate
+     - 2.05 MOhm
+     - 177 kOhm
+     - 8.3 TOhm
+     - 2.7 TOhm
+
+The PMOS half is what leaks when off at ff. The series switch is now one
+LVT NMOS of ``W = 20``, ``L = 1`` a side in its own deep n-well, its
+p-well on its gate (GB): on, the body's forward bias lowers its
+threshold, 2.05 MOhm at ss, so CBANK's corner is at 52 kHz, 13 times the
+20 dB range's fH at ss; off, the body is at VSS and the switch is
+8.3 TOhm at ff, 70 C, against the shunt's 0.49 MOhm (a ratio of 6e-8,
+the bound is 1/64). The GAIN inverter's PMOS is LVT (``W = 1``,
+``L = 1``), because the standard-threshold one let GB sag to 0.334 V at
+ss under the body current and the switch lost its drive again (fl
+1818 Hz). Forward-biased at ff, 0.55 V, each body junction carries about
+1.5 nA (39 nS) into the output and the plate, which costs 0.3 dB of the
+20 dB range's gain at ff (19.61 dB; no row holds that gain but the
+function row's 1 dB).
+
+With the bank connected at ss the 20 dB range had a peak of its own: an
+ideal 1 kOhm resistor in place of the switch still read fl 2438 Hz, and
+``stab`` at ss gave pm_diff 33 deg and pm_cmfb 20 deg. The margins of
+note 7.20 at ss (108.8 and 69.1 deg) held only because the bank was out
+near the crossover. Cause: the nulling PMOS of stage 2 was 130 MOhm at
+ss, so with Y's 1.4 pF it placed a zero near 0.42 kHz and a pole near
+0.85 kHz; above the zero the loop gain levelled at about 8 dB and crossed
+at 2.8 kHz with 140 deg of lag. Ideal resistors in its place gave
+pm_diff 75 to 108 deg at ss for 2 to 55 MOhm and 46 deg at 90 MOhm, while
+the CMFB loop at tt needs about 15 MOhm or more (26 deg at 8 MOhm, 69 deg
+at 19 MOhm). The PMOS spreads 6.9 to 1 from ss to tt, so no width met
+both.
+
+Two attempts on the extracted core (``signoff sim signoff/arlume.toml
+stab --corner tt,ss,ff --at gain=0`` and ``channel`` in both ranges):
+
+1. The nulling device as an LVT NMOS (``W = 20``, ``L = 1``) between each
+   output and CC with its gate on VDD, whose drive is VDD less the output
+   common mode and spreads about 3 to 1; the CMFB tail at three MND units
+   and its Miller capacitors at 8 units; the outer amplifier at half its
+   current. pm_diff 82.0, 108.8 and 75.4 deg, pm_cmfb 66.7, 54.9 and
+   88.2 deg; fh_hi 172.7 Hz and fl_lo 2.4e-5 Hz at ss.
+2. Taken: the same with the nulling NMOS at ``W = 21`` and the CMFB's
+   Miller capacitors at 9 units. pm_diff 78.2, 96.9 and 74.6 deg,
+   pm_cmfb 65.9, 57.0 and 88.2 deg, pm_outer_cm 91.1, 116.6 and 88.5 deg,
+   pm_replica 88.3, 91.3 and 107.2 deg at tt, ss and ff;
+   cm_loop_peak_db -1.62, -1.91 and -12.73 dB. ``channel``: 20 dB range
+   19.954, 19.952 and 19.564 dB, fl 8.5e-4, 2.4e-5 and 0.150 Hz, fH 1125,
+   675 and 1361 Hz; 32 dB range 31.903, 31.841 and 31.770 dB, fl 3.3e-3,
+   9.3e-5 and 0.492 Hz, fH 242.1, 173.8 and 320.2 Hz. At the ff 0.45 V
+   crossing (``signoff sim crossings/crossings.toml channel --corner
+   ff_hot_low --at gain=1``) 31.345 dB, fH 248.3 Hz. The gain peaks at
+   most 0.02 dB above its 10 Hz value in every run. noise 9.32, 9.24 and
+   18.99 uVrms; idd 62.2 to 64.4 nA; ``function`` 0.118 and 0.016 dB at
+   tt, 0.128 and 0.021 dB at ss.
+
+The nulling NMOS's resistance follows VDD less the output, so it moves
+with the output swing and the rail's ripple (about 1.9 times for 20 mV at
+ss, estimated); the function rows with ripple are met. Removing the
+outer amplifier's change costs about 9 deg of pm_cmfb at ss (48 against
+57 deg), so it stays.
+
+7.23 YR under the rail's ripple
+-------------------------------
+
+YR, the replica's output, integrates the difference of the replica's
+PMOS and NMOS current steps at each 20 mV ripple edge on CYR (four units)
+and swings about 0.1 V peak to peak; the error amplifier's one input
+device answers the mean of exp(YR), so YR's mean sits under VN. A one-off
+deck of the channel (schematic netlists), 40 ms from the operating point
+with the ripple on, gives the mean of YR over its last 10 ms against its
+.op value without ripple, and its swing over the last 2 ms:
+
+.. list-table::
+   :header-rows: 1
+
+   * - CYR
+     - tt
+     - ss
+     - ff
+   * - 4 units (before)
+     - -14.9 mV, 105 mV p-p
+     - +0.6 mV, 123 mV p-p
+     - not run (the CI start-up record ends 16.2 mV low)
+   * - 12 units
+     - -1.1 mV, 38 mV p-p
+     - -0.8 mV, 64 mV p-p
+     - -3.0 mV, 72 mV p-p
+   * - 20 units
+     - -0.2 mV, 32 mV p-p
+     - -1.8 mV, 50 mV p-p
+     - -1.6 mV, 55 mV p-p
+   * - 36 units
+     - -0.3 mV, 27 mV p-p
+     - not run
+     - not run
+
+CYR is now 20 units. The replica loop keeps its margin (``stab --corner
+tt,ss,ff --at gain=0 --schematic``: pm_replica 78.4, 107.9 and 101.4 deg,
+against 87.1 deg at tt with four units, extracted); the ninefold slower
+loop that the design review expected from a larger CYR does not show in
+these runs. A tailed error amplifier was not tried: its tail would sit
+about 0.05 V above VSS at ss.
+
+7.24 A start-up that follows the rail's level, in two phases
+------------------------------------------------------------
+
+The timer of note 7.7 (CST from VDD to STR, emptied by MST) fired only
+when the ramp outran MST, so on a 30 ms ramp ST never rose and the
+channel did not start, and a dip of the rail drove STR below VSS instead
+of re-arming it. The ``supply`` bench (cases of a 0.1 ms ramp, a 30 ms
+ramp and a 2 ms dip of the full rail to 0.2 V, each judged from the
+moment the rail is back) on that design, extracted core, 20 dB range
+(``signoff sim signoff/arlume.toml supply --corner tt,ss,ff --at gain=0
+--at case=1,2,3``, before the changes below):
+
+- 0.1 ms ramp: no value at any corner (tt: YR 20.5 mV low, VT 7.2 mV
+  low, the bodies 24 mV high at the end; ff: YR 16.2 mV low).
+- 30 ms ramp: the channel does not start (tt: VB 97 mV high, YR 237 mV
+  low, VT 235 mV low, the output common mode 118 mV high; ss: X's common
+  mode 156 mV high; ff: X's common mode 95 mV low).
+- dip: tt YR 15.3 mV low, VA 6.2 mV low; ff YR 16.0 mV low; ss no
+  operating point for the record, which started at the full rail.
+
+At ss the 1 ms ramp showed the cause of the drift of design review T4.
+A copy of the ``startup`` deck that saves every node (extracted core)
+gives, while the timer ran, stage 1's output common mode at 0.36 to
+0.42 V against its 0.29 V operating point (VT 11 mV low, the outer loop
+still slewing; VB held at VN, 12 mV over its operating point), so the
+outputs sat at VSS with CMC at its rail. At the release (22 ms) the
+outputs' common mode rose by 0.33 V in a few milliseconds and carried X
+and VMID with it through CF, CBANK and CIN. The charge that the
+capacitors on X1 carried, from the same record (units of 0.5 pF, pA out
+of X1, positive when X1 rises against the far plate):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interval
+     - X1 moves
+     - CIN
+     - CF
+     - CBANK
+     - CS
+     - CB
+   * - 20 to 22 ms
+     - +22.0 mV
+     - -6.8
+     - -18.3
+     - -50.6
+     - +8.5
+     - +23.3
+   * - 22 to 26 ms
+     - +48.4 mV
+     - +46.9
+     - -23.6
+     - -72.2
+     - +7.0
+     - +28.1
+   * - 26 to 35 ms
+     - -112.4 mV
+     - -3.9
+     - +13.0
+     - +38.8
+     - -6.6
+     - -27.4
+   * - 35 to 50 ms
+     - +71.6 mV
+     - +1.5
+     - -6.2
+     - -13.2
+     - +2.6
+     - +10.1
+   * - 50 to 80 ms
+     - -18.1 mV
+     - +4.2
+     - +0.2
+     - -2.2
+     - -0.3
+     - -1.3
+   * - 80 to 100 ms
+     - -1.3 mV
+     - +0.1
+     - 0.0
+     - 0.0
+     - 0.0
+     - -0.1
+
+No conductive branch drives X: after the release its charge moves
+through the capacitors as the outputs, VMID and the bodies settle, and
+X keeps what is left once they have. The repair is therefore in the
+order of the start-up, so that nothing on the far plates of X's
+capacitors moves after X is released.
+
+The timer is now two timers on the rail's level:
+
+- A rail detector: U is high while the supply is under about VN + 0.1 V
+  (MU1 and MU2, two NMOS of ``W = 0.42``, ``L = 16`` with their gates on
+  VDD, against MUC, a copy of IREF's mirror).
+- The first timer: CSA (four units, to VSS) charges from MCA1 and MCA2,
+  a copy of IREF's mirror, once the rail and VN are up, and MRA empties
+  it while U is high. Its comparator (MIPA, MINA, threshold about
+  VN + 25 mV) and two inverters give SA and SAB.
+- While SA holds, MSBN and MSBP tie VB to YR, so the replica's NMOS is a
+  diode at the replica PMOS's current and VB starts near its operating
+  point without any current into VN, and MEA2E keeps the error amplifier
+  off. A hold of YR to VN was tried first; it drew up to 0.2 V off VN at
+  ss.
+- The second timer: while SA holds, MSP1 and MSP2 charge CST (twelve
+  units, to VSS) to the rail; after SA, MST (``W = 0.42``, ``L = 4``)
+  empties it towards the comparator MIP, MIN, which gives STB, and
+  MBP, MBN give ST. MINS holds STB low while SA holds, so ST is asserted
+  from the first moment of a ramp. The first timer's charge is a PMOS
+  copy, longest at ss, and the second's an NMOS copy discharging from
+  the rail, longest at ff, so their sum spreads less over the corners.
+- While ST holds, X and VA stay on SB (as before), VT follows VB (MSTN,
+  MSTP), the bodies B1, B2 and BR sit at VSS (MSW1, MSW2, MSWR), the
+  outputs are shorted and the output common mode's sense is bypassed, and
+  the vmid start-up branch is on. Between SA and ST the replica, CMFB
+  and outer loops settle with X held.
+
+Together with CYR of 20 units (note 7.23) and the error amplifier at four
+times its current (``MEA1`` to ``MEA4``, 0.2 nA, so that the replica loop
+recovers in the time of the second timer; ``stab`` at tt, ss and ff in
+the 20 dB range, extracted: pm_replica 77.5, 77.4 and 94.4 deg), the
+attempts were, each with its figures (startup, x_settle and latch in ms;
+``signoff sim signoff/arlume.toml startup --corner tt,ss,ff --at gain=0``):
+
+1. The two timers with the PMOS copies of ``L = 20``, the precharge of
+   the second timer by one PMOS (``W = 1``, ``L = 1``), VB held at VN
+   and VT tied to VB by switches of ``W = 2``, ``L = 0.5`` (schematic
+   core). tt had no operating point; at ff the off precharge PMOS leaked
+   more than MST, ST stayed asserted and the 32 dB range read -32 dB; at
+   ss YR stayed at VSS for 100 ms (50.5 mV low at the end).
+2. The precharge as two stacked PMOS (``W = 0.42``, ``L = 4``), MST of
+   ``L = 4``, the VT switches of ``W = 0.42``, ``L = 4``, the body
+   switches, YR held at VN while SA holds, and STB taken from the
+   comparator, whose slow rise opens the bypasses gently (schematic
+   core): tt 26.8, 22.2 and 28.9 ms, all met; ss YR 11.3 mV low and the
+   output common mode 14.7 mV low at 100 ms, x_settle 59.0 ms, with VN
+   pulled 204 mV low at 2 ms by the hold of YR.
+3. VB tied to YR in place of the hold of YR, MINS, and the error
+   amplifier at four times (extracted core): tt 23.9, 21.4 and 24.6 ms;
+   ss x_settle 36.6 ms, VB 5.1 mV low at 100 ms, the output common mode
+   5.3 and 5.5 mV low at the end of the latched starts; ff startup and
+   x_settle 74.9 ms, X's common mode 5.5 mV high at the end of the
+   latched starts. At ff the vmid start-up branch holds VMID 5.0 mV under
+   its operating point, and X takes that step at the release.
+4. CST of twelve units in place of eight, so that the loops have longer
+   between SA and ST, and MSWR, because at ss BR kept the charge of the
+   start-up for hundreds of milliseconds and VB followed it (extracted
+   core): tt 29.4, 27.0 and 30.1 ms; ss 52.5, 52.5 ms and the output
+   common mode 5.2 and 5.3 mV low at the end of the latched starts; ff
+   78.8 and 78.8 ms, X's common mode 5.5 mV high. The vmid branch's
+   enables at ``W = 32`` (both) moved VMID's operating point up 2 mV at
+   ff and left the step at 6.0 mV; they stay at ``W = 16``.
+
+The ``supply`` cases with attempt 4 (settle_ms, the same command with
+``supply`` and ``--at case=1,2,3``): tt 28.0, 18.5 and 24.7 ms, all met;
+ss 50.3 ms, no value (the 30 ms ramp: the release comes while stage 2 is
+still at a rail, VB 13.1 mV low, X 19.5 mV high, the output common mode
+32.9 mV high at the end) and 44.8 ms; ff no value in each (X's common
+mode 5.3, -8.7 and 5.3 mV off). The rows stay listed with these figures.
+The rail detector trips at about 0.2 V at ff and about 0.36 V at ss, so
+on a 30 ms ramp the timers start well before the rail is up, and at ff
+the release comes about 7 ms after the ramp's end.
+
+The latched starts now also hold SA, ST and STR at the rail in their
+operating point (``.ic``), because the X high start's operating point at
+ss was not found without them.
+
+The core grows to 260.7 um by 681.1 um (177,000 um2), DRC and LVS clean
+(``signoff run signoff/core.toml --only drc,lvs``), body_fwd 0.71, 0.22
+and 3.75 mV at tt, ss and ff (``signoff sim signoff/core.toml core_body
+--corner tt,ss,ff``, attempt 3).

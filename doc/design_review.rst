@@ -501,3 +501,123 @@ the row says otherwise.
      - ``signoff sim signoff/arlume.toml channel --corner tt --at gain=1
        --samples 100 --schematic``: none of 100 out of regulation (2 as
        drawn before). psrr_hi's 20 samples in regulation.
+
+7. Third round: the channel on the extracted core
+=================================================
+
+The third review read and ran a clean clone of the channel on the
+extracted core and reported T1 to T11. The table gives each case with
+the fix taken in this revision, or what it waits for. Runs are on the
+extracted core, 20 dB range for start-up and stability, unless the row
+says otherwise; ``sim`` stands for ``signoff sim signoff/arlume.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run and result
+   * - T1
+     - ``make channel GAIN=hi CORNER=ss VDD=0.45 T=0`` passed the three
+       conditions in one ``--at``, which the sign-off reads as a sweep
+       of gain, and the simulation targets did not build the drawn core.
+     - Serious
+     - One ``--at`` a condition; every simulation target depends on the
+       core's GDS. ``.ci/run`` runs the command after the sign-off.
+     - The command on a fresh clone: 31.83 dB, fL 9.3e-5 Hz, fH 151 Hz
+       before the repairs below; the CI run of this revision runs it.
+   * - T2
+     - The bank's series transmission gate (W 1, L 1, at the output
+       common mode) is 1.78 GOhm at ss: fl_lo read 1394 Hz. With the
+       bank connected, the 20 dB range at ss had pm_diff 33 deg and
+       pm_cmfb 20 deg, hidden before by the bank dropping out.
+     - Fatal
+     - Series switch: one LVT NMOS of W 20, L 1 a side, its body on its
+       gate, 2.05 MOhm on at ss and 8.3 TOhm off at ff, 70 C. Stage 2's
+       nulling device an LVT NMOS (W 21, L 1, gate on VDD, 49 MOhm at
+       ss), the CMFB tail at three MND units and its Miller capacitors at
+       9 units, the outer amplifier at half its current (design notes
+       7.22, two attempts).
+     - ``sim channel --corner tt,ss,ff --at gain=0``: fl 8.5e-4, 2.4e-5
+       and 0.150 Hz, no peak; ``stab``: pm_diff 84.1, 107.2 and 74.6
+       deg, pm_cmfb 64.0, 56.9 and 88.1 deg. gain_hi at the ff 0.45 V
+       crossing 31.345 dB.
+   * - T3
+     - YR swings about 0.1 V with the rail's ripple and the error
+       amplifier's one input device rectifies it: YR's mean 15 to 20 mV
+       under VN.
+     - Serious
+     - CYR of 20 units in place of 4 (design notes 7.23, with 12 and 36
+       units also run). The replica loop keeps its margin.
+     - One-off deck from the operating point with the ripple (schematic):
+       YR's mean -0.2, -1.8 and -1.6 mV at tt, ss and ff, 32 to 55 mV
+       peak to peak. ``stab``: pm_replica 77.5, 77.4 and 94.4 deg.
+   * - T4
+     - At ss X, VA, VT, VB and the output common mode move for 100 ms
+       after the release.
+     - Serious
+     - No conductive branch drives X: the release came with stage 1 and
+       the outputs at a rail, and the capacitors on X carried their
+       settling into it (the charge through each, design notes 7.24).
+       The start-up now holds X until the replica, CMFB and outer loops
+       have settled, VT on VB, the bodies at VSS and VB on the replica's
+       diode.
+     - ``sim startup --corner ss``: X's common mode 5.1 mV high at 50 ms
+       and 4.6 mV at 100 ms (16.5 mV before); startup and x_settle
+       52.5 ms, still over the 50 ms rows. Listed.
+   * - T5
+     - The common-mode path through CF, CBANK and RFB peaks at -1.55 dB
+       at tt in the 20 dB range.
+     - Serious
+     - Open: the repair of stage 1's own common-mode gain and its row
+       wait for the mismatch and margins work, after the model and the
+       datasheet.
+     - ``sim stab --corner tt,ss,ff``: cm_loop_peak_db -1.46, -1.91 and
+       -12.57 dB with this revision.
+   * - T6
+     - fH in the 32 dB range is 151.3 Hz at ss against its 150 Hz floor.
+     - Serious (margin)
+     - Open for the margins work; this revision's stage 2 raises it.
+     - ``sim channel --corner ss --at gain=1``: 173.9 Hz.
+   * - T7
+     - The body drive is at about a fifth (CW against CB); no figure
+       gives its share of stage 1's transconductance.
+     - Observation
+     - Open: the figure waits for the margins work.
+     - None yet.
+   * - T8
+     - Four leaf schematics are written from SPICE by a general writer.
+     - Serious (style)
+     - Open: waits for the leaf cells drawn by hand in xschem.
+     - None yet.
+   * - T9
+     - The start-up post stopped at the first figure without a value, so
+       the CI run printed none, and the README quoted a figure of no run.
+     - Serious
+     - Each record gives its own figures, the sign-off receives every
+       figure that has a value, and every node still off is named with
+       its distance (``measure/startup.py`` and its tests).
+     - ``sim startup --corner ss``: startup_ms and x_settle_ms printed,
+       latch_ms named with the output common mode 5.2 and 5.3 mV low.
+   * - T10
+     - The timer fired only when the ramp outran MST: on a 30 ms ramp ST
+       never rose and the channel did not start; a dip did not re-arm
+       it.
+     - Fatal
+     - Two timers on the rail's level with a rail detector (design notes
+       7.24, four attempts); the project's own rows ramp_fast, ramp_slow
+       and dip on the ``supply`` bench.
+     - ``sim supply --corner tt,ss,ff --at case=1,2,3``: tt 28.0, 18.5
+       and 24.7 ms, ss 50.3 ms, no value and 44.8 ms; ff no value (X's
+       common mode 5.3, -8.7 and 5.3 mV off). Listed.
+   * - T11
+     - Over mismatch at ss 19 of 20 psrr samples are out of regulation:
+       the pseudo-resistors cannot hold the pair's offset at 0 C.
+     - Fatal for the product
+     - Open: the DC path for the offset and psrr rows at ss and ff wait
+       for the mismatch and margins work.
+     - ``sim psrr --corner tt --samples 20``: 50.3 dB worst, every sample
+       in regulation at tt. ss and ff not run on this revision.

@@ -14,7 +14,7 @@ array set count {
     MNT          20
     MNRM          5
     MNRT          5
-    MEA           1
+    MEA           4
     MSV4          3
     MSV1          4
     MSD           1
@@ -29,10 +29,11 @@ array set count {
     CS            6
     CBR           2
     CY            2
-    CYR           4
+    CYR          20
     CVB          50
     CVT           2
-    CST           6
+    CST          12
+    CSA           4
     PAIR_ROWS     4
     CAP_COLUMNS  10
     PR_PER_ROW    9
@@ -58,6 +59,8 @@ array set kind {
     n042x8    {n     0.42   8    0}
     n042x16   {n     0.42   16   0}
     p042x4    {p     0.42   4    0}
+    p042x6    {p     0.42   6    0}
+    n1x1      {n     1      1    0}
     p042x20   {p     0.42   20   0}
     pr        {p     0.42   20   1}
 }
@@ -234,14 +237,14 @@ device MEA1  n042x8  VB  VN  VSS VSS
 device MEA2  n042x8  PG  YR  EAN VSS
 device MEA3  p042x20 PG  PG  VDD VDD
 device MEA4  p042x20 VB  PG  VDD VDD
-device MEA2E n042x4  EAN STB VSS VSS
+device MEA2E n042x4  EAN SAB VSS VSS
 device MSD   p1x6  SB   SB   VDD VDD
 device MSV5  n2x4  SB   VN   VSS VSS
 device MSV4  p1x6  SB   SB   VDD VDD
 device MSV1  n2x4  SB   VN   VSS VSS
 device MTD   p1x6  TR   TR   VDD VDD
 device MTS   n2x4  TR   VN   VSS VSS
-device MST   n042x16 STR VN  VSS VSS
+device MST   n042x4  STR VN  VSS VSS
 device MIP   p042x4  STB TR  VDD VDD
 device MIN   n042x4  STB STR VSS VSS
 device MBP   p042x1  ST  STB VDD VDD
@@ -250,8 +253,32 @@ device MSX1N n4x1    X1  ST  VA  SB
 device MSX2N n4x1    X2  ST  VA  SB
 device MSSN  n4x1    VA  ST  SB  SB
 device MSSP  p042x20 VA  STB SB  SB
-device MSBN  n2x05   VB  ST  VN  VSS
-device MSBP  p2x05   VB  STB VN  VDD
+device MSBN  n2x05   VB  SA  YR  VSS
+device MSBP  p2x05   VB  SAB YR  VDD
+
+# rail detector, first timer and the precharge of the second
+device MUC   p042x4  U    TR   VDD VDD
+device MU1   n042x16 U    VDD  UM  VSS
+device MU2   n042x16 UM   VDD  VSS VSS
+device MCA1  p042x6  MCA  TR   VDD VDD
+device MCA2  p042x6  STRA TR   MCA VDD
+device MRA   n1x1    STRA U    VSS VSS
+device MIPA  p042x4  CA   TR   VDD VDD
+device MINA  n042x4  CA   STRA VSS VSS
+device MBPA  p042x1  SAB  CA   VDD VDD
+device MBNA  n042x1  SAB  CA   VSS VSS
+device MCPA  p042x1  SA   SAB  VDD VDD
+device MCNA  n042x1  SA   SAB  VSS VSS
+device MSP1  p042x4  SP1  SAB  VDD VDD
+device MSP2  p042x4  STR  SAB  SP1 VDD
+device MINS  n042x4  STB  SA   VSS VSS
+
+# start-up holds of VT and the bodies
+device MSTN  n042x4  VT   ST   VB  VSS
+device MSTP  p042x4  VT   STB  VB  VDD
+device MSW1  n042x1  B1   ST   VSS VSS
+device MSW2  n042x1  B2   ST   VSS VSS
+device MSWR  n042x1  BR   ST   VSS VSS
 
 # Pseudo-resistor units tie gate, source and well inside the unit, so
 # each one is listed by its drain and that tied node.
@@ -297,7 +324,8 @@ array set plates {
     CY1 {VT Y1}
     CY2 {VT Y2}
     CYR {YR VB}
-    CST {VDD STR}
+    CST {STR VSS}
+    CSA {STRA VSS}
 }
 
 # ----------------------------------------------------------------------
@@ -418,8 +446,10 @@ lappend chain MRBRA MRBRB
 for {set i 0} {$i < [llength $chain]} {incr i $count(PR_PER_ROW)} {
     plain_row bare "" [lrange $chain $i [expr {$i + $count(PR_PER_ROW) - 1}]]
 }
-plain_row ptap VSS {MST MIN MBN MSBN MEA2E}
-plain_row nwell VDD {MIP MBP MSBP}
+plain_row ptap VSS {MST MIN MBN MSBN MINS MEA2E MSTN MSW1 MSW2 MSWR}
+plain_row ptap VSS {MU1 MU2 MRA MINA MBNA MCNA}
+plain_row nwell VDD {MIP MBP MSBP MSTP MSP1 MSP2}
+plain_row nwell VDD {MUC MCA1 MCA2 MIPA MBPA MCPA}
 
 # The NMOS bypasses share a p-well on SB in a deep n-well on VDD: no
 # body effect at ff, where X sits 0.1 V under VDD, and no junction leak
@@ -479,7 +509,7 @@ set caps {}
 foreach {name number class} [list CB1 $count(CB) 0 CB2 $count(CB) 0 CS1 $count(CS) 0 \
         CS2 $count(CS) 0 CY1 $count(CY) 0 CY2 $count(CY) 0 CBR $count(CBR) 0 \
         CW1 $count(CW) 0 CW2 $count(CW) 0 \
-        CVT $count(CVT) 1 CYR $count(CYR) 1 CST $count(CST) 1 \
+        CVT $count(CVT) 1 CYR $count(CYR) 1 CST $count(CST) 1 CSA $count(CSA) 1 \
         CVB $count(CVB) 2] {
     lappend caps [list $name $number $class]
     incr cap_total $number
