@@ -1,6 +1,6 @@
 * core_body : forward bias of the input stage's body junctions, core alone
 
-xdut vdd vss x1 x2 y1 y2 iref iref va vt st stb sb core
+xdut vdd vss x1 x2 y1 y2 iref iref va vt st stb sb sa core
 vdd  vdd 0 {vdd}
 vss  vss 0 0
 

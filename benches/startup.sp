@@ -14,7 +14,7 @@ vrip  vrip 0    pulse({-0.01*ripple} {0.01*ripple} 0.5m 1u 1u 499u 1m)
 .ic v(xdut.x1)={xic} v(xdut.x2)={xic} v(xdut.y1)={yic} v(xdut.y2)={yic}
 .ic v(outp)={oic} v(outn)={oic}
 * timer re-armed: the first timer empty, both holds asserted
-.ic v(xdut.xcore.stra)=0 v(xdut.xcore.sa)={tic} v(xdut.st)={tic} v(xdut.xcore.str)={tic}
+.ic v(xdut.xcore.stra)=0 v(xdut.sa)={tic} v(xdut.st)={tic} v(xdut.xcore.str)={tic}
 
 * electrodes at rest
 vsp  sp body 0

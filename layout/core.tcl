@@ -69,7 +69,7 @@ array set kind {
 # bodies, VDD under the bypasses' p-well on SB
 array set deep_net {B1 VSS B2 VSS BR VSS SB VDD}
 
-set ports {VDD VSS X1 X2 Y1 Y2 IREF VN VA VT ST STB SB}
+set ports {VDD VSS X1 X2 Y1 Y2 IREF VN VA VT ST STB SB SA}
 set probes {B1 B2 BR VB YR}
 set output build/layout/core.gds
 
