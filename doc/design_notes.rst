@@ -1330,9 +1330,10 @@ The timer is now two timers on the rail's level:
   the rail, longest at ff, so their sum spreads less over the corners.
 - While ST holds, X and VA stay on SB (as before), VT follows VB (MSTN,
   MSTP), the bodies B1, B2 and BR sit at VSS (MSW1, MSW2, MSWR), the
-  outputs are shorted and the output common mode's sense is bypassed, and
-  the vmid start-up branch is on. Between SA and ST the replica, CMFB
-  and outer loops settle with X held.
+  outputs are shorted and the output common mode's sense is bypassed.
+  Between SA and ST the replica, CMFB and outer loops settle with X held.
+- The vmid start-up branch is on while SA holds (from attempt 5 below),
+  so that VMID has settled before X is released.
 
 Together with CYR of 20 units (note 7.23) and the error amplifier at four
 times its current (``MEA1`` to ``MEA4``, 0.2 nA, so that the replica loop
@@ -1370,6 +1371,21 @@ attempts were, each with its figures (startup, x_settle and latch in ms;
    enables at ``W = 32`` (both) moved VMID's operating point up 2 mV at
    ff and left the step at 6.0 mV; they stay at ``W = 16``.
 
+5. The vmid start-up branch on SA in place of ST, SA a port of the core,
+   so that VMID takes its step while X is still held (extracted core):
+   tt 28.8, 3.1 and 30.6 ms; ss 33.0 and 28.2 ms, the output common mode
+   5.6 and 5.5 mV low at the end of the latched starts; ff 37.0, 7.2 and
+   37.0 ms. startup and x_settle are met at every corner.
+6. The precharge of CST by two stacked PMOS of ``L = 1`` in place of
+   ``L = 4`` (extracted core), aimed at the 30 ms ramp at ss below: ss
+   startup 50.6 and x_settle 49.1 ms, the 30 ms ramp 50.6 ms; at ff the
+   off precharge leaks more than MST and ST never falls, so no start-up
+   figure and every ``supply`` case ends with CMC 11.5 mV off. One-off
+   deck at the corners' conditions, one PMOS stack with its gates on VDD
+   against MST at VN: the stack of ``L = 4`` leaks 49 pA at ff against
+   MST's 105 pA and sources 220 pA at ss when on; ``L = 2`` leaks 124 pA
+   and ``L = 1`` 307 pA at ff. Reverted to ``L = 4``.
+
 The ``supply`` cases with attempt 4 (settle_ms, the same command with
 ``supply`` and ``--at case=1,2,3``): tt 28.0, 18.5 and 24.7 ms, all met;
 ss 50.3 ms, no value (the 30 ms ramp: the release comes while stage 2 is
@@ -1379,6 +1395,30 @@ mode 5.3, -8.7 and 5.3 mV off). The rows stay listed with these figures.
 The rail detector trips at about 0.2 V at ff and about 0.36 V at ss, so
 on a 30 ms ramp the timers start well before the rail is up, and at ff
 the release comes about 7 ms after the ramp's end.
+
+With attempt 5 the ``supply`` cases are tt 28.5, 18.9 and 24.5 ms, ss
+32.9 ms, no value and 23.5 ms, ff 38.1 ms, no value and 38.0 ms, so the
+0.1 ms ramp and the dip are met at every corner. The 30 ms ramp still has
+no value at ss (VB 12.9 mV low, VA 14.2 mV, X 19.2 mV and the output
+common mode 32.9 mV high at the end) and at ff (X's common mode 12.5 mV
+low, VT 11.4 mV high). A copy of the deck that saves every node (ss,
+extracted core) shows why at ss. The PMOS mirror on TR needs about
+0.40 V across it at 5 nA, so TR sits near VSS until the rail passes
+0.42 V, 28 ms into the ramp, and both the first timer's charge and the
+precharge of CST are starved until then. SA falls at 38 ms with STR at
+290 mV, below the comparator's threshold near VN, so ST falls 2 ms later
+(on the 1 ms ramp STR reaches 355 mV and ST holds 7 ms after SA). VT,
+which follows VB through MSTN and MSTP, is then 16 mV under VB, stage 1's
+outputs are high and stage 2's outputs at VSS with CMC at its rail, and
+the release moves the outputs' common mode by 0.24 V, which reaches X as
+in the table above. A stronger precharge (attempt 6) fixes the ramp at
+ss only by leaking at ff. The row stays listed.
+
+The latched starts at ss end with the output common mode 5.5 mV low.
+After the release CMC sits at 39 mV, where MCO3 of the CMFB amplifier is
+in triode, so the CMFB loop's DC gain is low there and the output common
+mode keeps part of the state that each start leaves (the 1 ms ramp ends
+2.7 mV high, the latched starts 5.5 mV low). That row stays listed too.
 
 The latched starts now also hold SA, ST and STR at the rail in their
 operating point (``.ic``), because the X high start's operating point at

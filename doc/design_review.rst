@@ -554,7 +554,8 @@ says otherwise; ``sim`` stands for ``signoff sim signoff/arlume.toml``.
        units also run). The replica loop keeps its margin.
      - One-off deck from the operating point with the ripple (schematic):
        YR's mean -0.2, -1.8 and -1.6 mV at tt, ss and ff, 32 to 55 mV
-       peak to peak. ``stab``: pm_replica 77.5, 77.4 and 94.4 deg.
+       peak to peak. ``sim stab --corner tt,ss,ff --at gain=0``:
+       pm_replica 77.5, 77.5 and 94.4 deg; ``sim startup``: see T4.
    * - T4
      - At ss X, VA, VT, VB and the output common mode move for 100 ms
        after the release.
@@ -564,10 +565,11 @@ says otherwise; ``sim`` stands for ``signoff sim signoff/arlume.toml``.
        settling into it (the charge through each, design notes 7.24).
        The start-up now holds X until the replica, CMFB and outer loops
        have settled, VT on VB, the bodies at VSS and VB on the replica's
-       diode.
-     - ``sim startup --corner ss``: X's common mode 5.1 mV high at 50 ms
-       and 4.6 mV at 100 ms (16.5 mV before); startup and x_settle
-       52.5 ms, still over the 50 ms rows. Listed.
+       diode, and VMID's start-up branch ends before X is released.
+     - ``sim startup --corner tt,ss,ff --at gain=0``: startup 28.8, 33.0
+       and 37.0 ms, x_settle 3.1, 28.2 and 7.2 ms, all met (52.5 ms at
+       ss before). latch at ss has no value (output common mode 5.6 and
+       5.5 mV low), listed.
    * - T5
      - The common-mode path through CF, CBANK and RFB peaks at -1.55 dB
        at tt in the 20 dB range.
@@ -600,19 +602,21 @@ says otherwise; ``sim`` stands for ``signoff sim signoff/arlume.toml``.
      - Each record gives its own figures, the sign-off receives every
        figure that has a value, and every node still off is named with
        its distance (``measure/startup.py`` and its tests).
-     - ``sim startup --corner ss``: startup_ms and x_settle_ms printed,
-       latch_ms named with the output common mode 5.2 and 5.3 mV low.
+     - ``sim startup --corner ss --at gain=0``: startup_ms and
+       x_settle_ms printed, latch_ms named with the output common mode
+       5.6 and 5.5 mV low.
    * - T10
      - The timer fired only when the ramp outran MST: on a 30 ms ramp ST
        never rose and the channel did not start; a dip did not re-arm
        it.
      - Fatal
      - Two timers on the rail's level with a rail detector (design notes
-       7.24, four attempts); the project's own rows ramp_fast, ramp_slow
+       7.24, six attempts); the project's own rows ramp_fast, ramp_slow
        and dip on the ``supply`` bench.
-     - ``sim supply --corner tt,ss,ff --at case=1,2,3``: tt 28.0, 18.5
-       and 24.7 ms, ss 50.3 ms, no value and 44.8 ms; ff no value (X's
-       common mode 5.3, -8.7 and 5.3 mV off). Listed.
+     - ``sim supply --corner tt,ss,ff --at gain=0 --at case=1,2,3``: tt
+       28.5, 18.9 and 24.5 ms, ss 32.9 ms, no value and 23.5 ms, ff
+       38.1 ms, no value and 38.0 ms. The 30 ms ramp at ss and ff is
+       listed (X's common mode 19.2 and -12.5 mV off at the end).
    * - T11
      - Over mismatch at ss 19 of 20 psrr samples are out of regulation:
        the pseudo-resistors cannot hold the pair's offset at 0 C.
