@@ -527,8 +527,12 @@ says otherwise; ``sim`` stands for ``signoff sim signoff/arlume.toml``.
      - Serious
      - One ``--at`` a condition; every simulation target depends on the
        core's GDS. ``.ci/run`` runs the command after the sign-off.
-     - The command on a fresh clone: 31.83 dB, fL 9.3e-5 Hz, fH 151 Hz
-       before the repairs below; the CI run of this revision runs it.
+     - The command in a fresh clone of this revision (not beside the
+       specification's folder): 31.84 dB, fL 9.3e-5 Hz, fH 174 Hz, extracted
+       core, 21 s. ``make stab GAIN=lo``, ``make noise``, ``make psrr``,
+       ``make gmin``, ``make mc SAMPLES=2``, ``make core``, ``make lvs``,
+       ``make pex`` and ``make picture`` were run there too. The CI run of
+       this revision runs the command after the sign-off.
    * - T2
      - The bank's series transmission gate (W 1, L 1, at the output
        common mode) is 1.78 GOhm at ss: fl_lo read 1394 Hz. With the

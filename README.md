@@ -20,17 +20,19 @@ output common mode holds. The GAIN pin selects 32 dB (high) or 20 dB
                 |          (MN1 = main part on VB + trim part on VT)          |
                 |          (B1: CB1 5u from X1, CW1 20u to VSS, clamp)        |
                 +--CF 1u------------------------------------------- OUTN     |
-                +--CBANK 3u--T-switch (GAIN low) ------------------ OUTN     |
+                +--CBANK 3u--LVT series switch, shunt (GAIN low) -- OUTN     |
                 +--RFB: tee of LVT pairs, shunt to SB ------------- OUTN     |
                 +--RB (12 LVT pairs) + NMOS bypass on SB --> VA              |
                 +--CS 6u --> VA (replica's PMOS gate) <-- RS <-- reference SB|
  INN  (mirror image: X2, Y2, MN4, OUTN, feedback to OUTP)                     |
                                                                              |
- IREF --> MND (VN) --> replica MPR/MNR (CYR 4u) + error amplifier --> VB (50u from VDD)
+ IREF --> MND (VN) --> replica MPR/MNR (CYR 20u) + error amplifier --> VB    |
  CMFB amplifier (tail from VN) --> CMC (MP3/MP4 loads) <-- output CM sense <--+
  outer CM amplifier (stage 2's current against IREF) --> VT (trim parts)
- VDD  --> vmid (diode-connected LVT inverter, start-up branch) --> VMID
- start-up timer (CST, copy of IREF) --> ST/STB: bypasses of RB, RS, VB, CM sense; output short
+ VDD --> vmid (diode-connected LVT inverter, start-up branch on SA) --> VMID
+ rail detector (U) --> first timer (CSA) --> SA: VB on the replica's diode
+                   --> second timer (CST) --> ST/STB: X and VA on SB, VT on VB,
+                       bodies at VSS, outputs shorted, CM sense bypassed
 ```
 
 Unit u is one `cap_mim_m3_1` of 16 um x 16 um, about 0.5 pF. The 32 dB
@@ -78,20 +80,20 @@ ended SIGNOFF PASS.
 | latch, recovery from the latched states (project's own) | at most 50 ms | no value | no value | no value | extracted core | no, listed |
 | body_fwd, core alone (signoff/core.toml) | at most 5 mV | 0.76 mV | 0.23 mV | 3.95 mV | extracted core | yes |
 
-The start-up rows miss because some judged node is still more than 5 mV
-from its operating point at the end of each record: YR sits 15 to 21 mV
-low at every corner, the mean that the rail's ripple leaves on it, where
-the bench judges against the .op without ripple; at ss VB and X's common
-mode are 14 and 17 mV off at 100 ms (design notes 7.18 and 7.20). The
-channel no longer falls into a second state: `make mc` (100 samples at
-tt in each range, schematic netlists) finds every sample in regulation,
-none latched in the 32 dB range and three counted as latched in the
-20 dB range only because one of their latched starts has no operating
-point (design notes 7.21).
+The start-up is held in two phases by two timers that follow the rail's
+level, so it starts after a fast or a slow ramp and after a dip (design
+notes 7.24). The start-up row and x_settle are met at every corner. The
+latch row misses at ss, where the output common mode ends 5.6 mV under
+its operating point after the latched starts, and ramp_slow (a 30 ms
+ramp) misses at ss and ff, where the release comes before the loops have
+settled. Both stay in `signoff/pending` with their figures. `make mc`
+was last run before the two-phase start-up (design notes 7.21) and its
+start-up results are not repeated here.
 
-The x_at_va, x_settle and latch rows are the project's own, in
-`signoff/arlume.toml`: they keep cases of the design review (C2, C1 and
-the second round's latched states) as rows of the sign-off.
+The x_at_va, x_settle, latch, ramp_fast, ramp_slow and dip rows are the
+project's own, in `signoff/arlume.toml`: they keep cases of the design
+review (C2, C1, the second round's latched states and T10) as rows of the
+sign-off.
 `signoff run signoff/core.toml` judges the drawn core alone: DRC, LVS
 against the hand-drawn schematic, extraction, the body_fwd row and the
 planted layout fault. The Verilog-A model is not built yet, so no figure
