@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure.startup import node_times  # noqa: E402
+from measure.startup import node_times, operating_point  # noqa: E402
+
 CONFIG = "signoff/arlume.toml"
 
 POINT = re.compile(r"operating point: .*\bvt (\S+) cmc .*")
@@ -65,7 +66,6 @@ def number(figures, key, scale=1.0):
 # has latched. Smaller offsets are a node that has not settled.
 STATE = {"xcm": 15.0, "ocm": 50.0}
 RECORDS = ("startup.raw", "latch_low.raw", "latch_high.raw")
-ENDS = re.compile(r"^(\w+) ends ([+-][\d.]+) mV")
 
 
 def settled(figures):
@@ -82,19 +82,22 @@ def ends_off(folder):
 
     None when a record is missing or unreadable, which counts as latched."""
     worst = {}
+    try:
+        targets = operating_point(folder / "startup_op.raw")
+    except (MeasureError, OSError):
+        return None
     for record in RECORDS:
         try:
-            times = node_times(folder / "startup_op.raw", folder / record, 1e-3, 5e-3)
+            times = node_times(targets, folder / record, 1e-3, 5e-3)
         except (MeasureError, OSError):
             return None
-        for result in times.values():
-            if isinstance(result, MeasureError):
-                match = ENDS.match(str(result))
-                if not match:
-                    return None
-                node, offset = match.group(1), float(match.group(2))
-                if abs(offset) > abs(worst.get(node, 0.0)):
-                    worst[node] = offset
+        for node, result in times.items():
+            # a tuple is the time that the node settled, a number its
+            # distance from the target at the end in mV
+            if isinstance(result, tuple):
+                continue
+            if abs(result) > abs(worst.get(node, 0.0)):
+                worst[node] = result
     return worst
 
 
