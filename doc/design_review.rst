@@ -530,8 +530,9 @@ says otherwise; ``sim`` stands for ``signoff sim signoff/arlume.toml``.
      - The command in a fresh clone of this revision (not beside the
        specification's folder): 31.84 dB, fL 9.3e-5 Hz, fH 174 Hz, extracted
        core, 21 s. ``make stab GAIN=lo``, ``make noise``, ``make psrr``,
-       ``make gmin``, ``make mc SAMPLES=2``, ``make core``, ``make lvs``,
-       ``make pex`` and ``make picture`` were run there too. The CI run of
+       ``make gmin``, ``make core``, ``make lvs``, ``make pex`` and
+       ``make picture`` ran there too. ``make mc SAMPLES=2`` stopped on
+       the start-up reader's new arguments; mended, it ran. The CI run of
        this revision runs the command after the sign-off.
    * - T2
      - The bank's series transmission gate (W 1, L 1, at the output
