@@ -50,35 +50,39 @@ bench breaks its loops in that extracted core too. The corners are tt
 that the bench gave no figure because some judged node had not settled.
 Rows not met are listed with their reasons in `signoff/pending`.
 
-That CI run took 3 minutes 41 seconds on eight cores and passed:
-`signoff run signoff/arlume.toml` ended SIGNOFF OPEN (everything that
-failed stands in `signoff/pending`) and `signoff run signoff/core.toml`
-ended SIGNOFF PASS.
+That CI run (commit cc2504a; the commits after it change only the
+mismatch script and documents) took 9 minutes 20 seconds on eight cores,
+shared with other simulations, and passed: `signoff run signoff/arlume.toml` ended SIGNOFF
+OPEN (everything that failed stands in `signoff/pending`) and
+`signoff run signoff/core.toml` ended SIGNOFF PASS.
 
 | row | limit | tt | ss | ff | netlist | met |
 |---|---|---|---|---|---|---|
-| function_tt, gain error (32 / 20 dB range) | at most 1 dB | 0.088 / 0.010 dB | | | extracted core | yes |
-| function, gain error (32 / 20 dB range) | at most 1 dB | 0.088 / 0.010 dB | 0.16 / 0.079 dB | 0.31 / 0.077 dB | extracted core | yes |
-| gain_hi, 32 dB range at 10 Hz | 31 to 33 dB | 31.90 dB | 31.83 dB | 31.76 dB | extracted core | yes |
-| fh_hi, upper -3 dB point | at least 150 Hz | 237 Hz | 151 Hz | 320 Hz | extracted core | yes |
-| fl_hi, lower -3 dB point, 32 dB range | at most 1 Hz | 0.0033 Hz | 0.000092 Hz | 0.51 Hz | extracted core | yes |
-| fl_lo, lower -3 dB point, 20 dB range | at most 1 Hz | 0.00085 Hz | 1394 Hz (peak) | 0.13 Hz | extracted core | no, listed |
-| pm_diff, differential loop, 20 dB range | at least 45 deg | 80.0 deg | 108.8 deg | 67.2 deg | extracted core | yes |
-| pm_cmfb, CMFB loop | at least 45 deg | 68.4 deg | 69.1 deg | 81.4 deg | extracted core | yes |
-| pm_outer_cm, outer CM loop | at least 45 deg | 93.2 deg | 86.6 deg | 90.8 deg | extracted core | yes |
-| pm_replica, replica-bias loop | at least 45 deg | 87.1 deg | 118.7 deg | 109.0 deg | extracted core | yes |
-| startup, after a 1 ms ramp | at most 50 ms | no value | no value | no value | extracted core | no, listed |
-| noise_hi, 1 to 150 Hz, input-referred | at most 40 uVrms | 9.3 uVrms | 9.3 uVrms | 19.0 uVrms | extracted core | yes |
-| psrr_hi at 100 Hz, worst of 20 samples | at least 35 dB | 47.4 dB | | | extracted core | yes |
-| idd_hi at 0.5 V, 27 C | at most 100 nA | 60.2 nA | 61.5 nA | 61.4 nA | extracted core | yes |
-| idd_lo at 0.5 V, 27 C | at most 100 nA | 60.2 nA | 61.5 nA | 61.5 nA | extracted core | yes |
+| function_tt, gain error (20 / 32 dB range) | at most 1 dB | 0.13 / 0.015 dB | | | extracted core | yes |
+| function, gain error (20 / 32 dB range) | at most 1 dB | 0.13 / 0.015 dB | 0.13 / 0.022 dB | 0.43 / 0.26 dB | extracted core | yes |
+| gain_hi, 32 dB range at 10 Hz | 31 to 33 dB | 31.91 dB | 31.84 dB | 31.78 dB | extracted core | yes |
+| fh_hi, upper -3 dB point | at least 150 Hz | 243 Hz | 174 Hz | 321 Hz | extracted core | yes |
+| fl_hi, lower -3 dB point, 32 dB range | at most 1 Hz | 0.0033 Hz | 0.000093 Hz | 0.49 Hz | extracted core | yes |
+| fl_lo, lower -3 dB point, 20 dB range | at most 1 Hz | 0.00085 Hz | 0.000024 Hz | 0.15 Hz | extracted core | yes |
+| pm_diff, differential loop, 20 dB range | at least 45 deg | 83.3 deg | 96.8 deg | 74.6 deg | extracted core | yes |
+| pm_cmfb, CMFB loop | at least 45 deg | 63.9 deg | 56.7 deg | 88.1 deg | extracted core | yes |
+| pm_outer_cm, outer CM loop | at least 45 deg | 91.1 deg | 114.7 deg | 88.5 deg | extracted core | yes |
+| pm_replica, replica-bias loop | at least 45 deg | 77.5 deg | 77.5 deg | 94.4 deg | extracted core | yes |
+| startup, after a 1 ms ramp | at most 50 ms | 28.8 ms | 33.0 ms | 37.0 ms | extracted core | yes |
+| noise_hi, 1 to 150 Hz, input-referred | at most 40 uVrms | 9.3 uVrms | 9.2 uVrms | 18.8 uVrms | extracted core | yes |
+| psrr_hi at 100 Hz, worst of 20 samples | at least 35 dB | 48.8 dB | | | extracted core | yes |
+| idd_hi at 0.5 V, 27 C | at most 100 nA | 63.1 nA | 64.7 nA | 64.7 nA | extracted core | yes |
+| idd_lo at 0.5 V, 27 C | at most 100 nA | 63.4 nA | 64.9 nA | 64.5 nA | extracted core | yes |
 | model_fh, model against transistors | at most 15% | not built | | | | no, listed |
-| noise_hi_stretch (stretch) | at most 25 uVrms | 9.3 uVrms | 9.3 uVrms | 19.0 uVrms | extracted core | yes |
-| thd_hi, 5 mVpk at 10 Hz (stretch) | under 1% | 0.050% | | | extracted core | yes |
-| x_at_va, X against VA at the operating point (project's own) | at most 5 mV | 0.42 mV | 0.004 mV | 1.80 mV | extracted core | yes |
-| x_settle, X common mode after a 1 ms ramp (project's own) | at most 50 ms | 25.4 ms | no value | 80.5 ms | extracted core | no, listed |
-| latch, recovery from the latched states (project's own) | at most 50 ms | no value | no value | no value | extracted core | no, listed |
-| body_fwd, core alone (signoff/core.toml) | at most 5 mV | 0.76 mV | 0.23 mV | 3.95 mV | extracted core | yes |
+| noise_hi_stretch (stretch) | at most 25 uVrms | 9.3 uVrms | 9.2 uVrms | 18.8 uVrms | extracted core | yes |
+| thd_hi, 5 mVpk at 10 Hz (stretch) | under 1% | 0.26% | | | extracted core | yes |
+| x_at_va, X against VA at the operating point (project's own) | at most 5 mV | 0.41 mV | 0.0044 mV | 1.86 mV | extracted core | yes |
+| x_settle, X common mode after a 1 ms ramp (project's own) | at most 50 ms | 3.1 ms | 28.2 ms | 7.2 ms | extracted core | yes |
+| latch, recovery from the latched states (project's own) | at most 50 ms | 30.6 ms | no value | 37.0 ms | extracted core | no, listed |
+| ramp_fast, after a 0.1 ms ramp (project's own) | at most 50 ms | 28.5 ms | 32.9 ms | 38.1 ms | extracted core | yes |
+| ramp_slow, after a 30 ms ramp (project's own) | at most 50 ms | 18.9 ms | no value | no value | extracted core | no, listed |
+| dip, after the rail dips to 0.2 V for 2 ms (project's own) | at most 50 ms | 24.5 ms | 23.5 ms | 38.0 ms | extracted core | yes |
+| body_fwd, core alone (signoff/core.toml) | at most 5 mV | 0.71 mV | 0.22 mV | 3.75 mV | extracted core | yes |
 
 The start-up is held in two phases by two timers that follow the rail's
 level, so it starts after a fast or a slow ramp and after a dip (design
