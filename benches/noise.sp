@@ -28,7 +28,9 @@ op
 
 * The differential input is twice vsp, so the figure is twice the noise
 * referred to vsp.
-noise v(outp,outn) vsp dec 20 1 150
+* A decade sweep of 1 to 150 Hz stops at its last point under 150 Hz
+* (141 Hz at 20 points a decade), so the band is swept in 1 Hz steps.
+noise v(outp,outn) vsp lin 150 1 150
 setplot noise2
 let vn_uvrms = 2e6*inoise_total
 if $opok = 1
