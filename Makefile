@@ -27,7 +27,7 @@ AT = --at gain=$(GAIN_VALUE)$(if $(VDD), --at vdd=$(VDD))$(if $(T), --at temp=$(
 SIM = $(SIGNOFF) sim $(CONFIG)
 RUNS = build/signoff/arlume.sim.$(1)/spec/$(1)
 
-.PHONY: all channel stab noise psrr mc gmin crossings test core lvs pex picture longrun clean
+.PHONY: all channel stab noise psrr mc gmin crossings test core lvs pex picture plots model longrun clean
 
 all: netlists
 
@@ -80,6 +80,11 @@ crossings: netlists core
 	    -j 4 --out build/crossings/channel_$$gain || status=1; \
 	done; exit $$status
 
+# The typical curves of doc/datasheet.rst, each from a fresh run under
+# build/plots, with the drawn core extracted.
+plots: netlists core picture
+	$(PYTHON) tools/plots.py -j 2
+
 # ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
@@ -126,12 +131,23 @@ picture: core
 	$(KLAYOUT_PYTHON) layout/picture.py $(CORE_GDS) -o doc/core_layout.png
 
 # ----------------------------------------------------------------------
-# Parts not built yet
+# Verilog-A model
 # ----------------------------------------------------------------------
 
-longrun:
-	@echo "make longrun: the Verilog-A model and its 4 s ripple record are not built yet" >&2
-	@exit 1
+OPENVAF    ?= openvaf
+MODEL_OSDI := build/model/arlume.osdi
+LONGRUN    := build/longrun
+
+model:
+	@mkdir -p $(dir $(MODEL_OSDI))
+	$(OPENVAF) model/arlume.va -o $(MODEL_OSDI)
+
+# The 4 s ripple record of the model at tt, ss and ff, off CI, with each
+# corner's card fresh from the bench model.
+longrun: netlists core model
+	rm -rf $(LONGRUN)/fit
+	$(SIM) model --corner tt,ss,ff -j 3 --out $(LONGRUN)/fit
+	$(PYTHON) tools/longrun.py --out $(LONGRUN) $(LONGRUN)/fit/spec/model/*/
 
 clean:
 	rm -rf build

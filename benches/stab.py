@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError                            # noqa: E402
+from measure import MeasureError, subcircuit                # noqa: E402
 from measure.loopgain import loop, peak_db, phase_margin    # noqa: E402
 
 # ----------------------------------------------------------------------
@@ -34,13 +33,6 @@ SWEEP = "dec 20 1m 1meg"
 # ----------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------
-
-
-def block(text, name):
-    match = re.search(rf"^\.subckt {name}\b.*?^\.ends\b[^\n]*\n", text, re.M | re.S | re.I)
-    if not match:
-        raise MeasureError(f"no .subckt {name} in the netlist")
-    return match.group(0)
 
 
 def open_core(core):
@@ -71,7 +63,7 @@ def open_core(core):
 def open_channel(top):
     """The channel with every break split and a probe in each."""
     body = []
-    for line in block(top, "arlume").splitlines()[1:-1]:
+    for line in subcircuit(top, "arlume").splitlines()[1:-1]:
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue
@@ -101,7 +93,7 @@ def open_channel(top):
         "vreplica VBR VB dc 0 ac {va_replica}",
         "ireplica 0   VB dc 0 ac {ib_replica}",
     ]
-    header = block(top, "arlume").splitlines()[0].replace(" arlume ", " arlume_open ", 1)
+    header = subcircuit(top, "arlume").splitlines()[0].replace(" arlume ", " arlume_open ", 1)
     return "\n".join([header] + body + probes + [".ends"]) + "\n"
 
 
@@ -179,7 +171,7 @@ def main():
     try:
         # Every loop runs on the core that the channel lists, the drawn one
         # extracted or the schematic; the replica loop is broken inside it.
-        cells = netlist + open_core(block(netlist, "core")) + \
+        cells = netlist + open_core(subcircuit(netlist, "core")) + \
             open_channel((ROOT / "spice" / "arlume.spice").read_text())
         (folder / "stab.sp").write_text(deck(header, cells, gain))
         result = subprocess.run(["ngspice", "-b", "stab.sp"], cwd=folder,

@@ -1428,3 +1428,71 @@ The core grows to 260.7 um by 681.1 um (177,000 um2), DRC and LVS clean
 (``signoff run signoff/core.toml --only drc,lvs``), body_fwd 0.71, 0.22
 and 3.75 mV at tt, ss and ff (``signoff sim signoff/core.toml core_body
 --corner tt,ss,ff``, attempt 3).
+
+8. Model, faults and datasheet
+==============================
+
+8.1 The noise band stopped at 141 Hz
+------------------------------------
+
+The ``noise`` bench swept ``dec 20 1 150``, and ngspice ends a decade
+sweep at its last point under the stop frequency, so the input-referred
+noise was integrated from 1 to 141 Hz only. The band is now swept in 1 Hz
+steps (``lin 150 1 150``). noise_hi moves from 9.31, 9.24 and 18.83 uVrms
+to 9.51, 9.40 and 18.81 uVrms at tt, ss and ff (``signoff sim
+signoff/arlume.toml noise --corner tt,ss,ff --at gain=1``, extracted
+core).
+
+8.2 Fitting the model at ss
+---------------------------
+
+The 32 dB range at ss has a shelf above fH and a small peak near 3 kHz,
+so two real poles do not follow its whole roll-off. The first fit, over
+the band down to 20 dB under the peak with phase and log magnitude
+weighted alike, missed its residual bound at ss, and with the bound
+relaxed it put the model's fH 105 % off. The fit now uses the band down to
+6 dB under the peak and weights the phase by 0.3, which leaves the
+second pole at ss at its 1 MHz bound (none is visible there).
+``signoff sim signoff/arlume.toml model --corner tt,ss,ff`` (extracted
+core) then gives fh_err_pct 0.05, 4.0 and 0.2 %.
+
+The 20 dB range at ss stays within 1 dB of its -3 dB level from 0.7 to
+3 kHz, so its fitted poles put the model's upper -3 dB point near
+2.1 kHz against 677 Hz on the transistors. The model_fh row judges the
+32 dB range only, and the datasheet gives this as a limit of the model.
+
+8.3 The second circuit fault
+----------------------------
+
+The first fault tried for the gain bank, its series NMOS with their
+p-wells on VSS in place of GB, left every row met: fl_lo 2.4e-5 Hz and
+19.95 dB at ss in the 20 dB range (``signoff sim signoff/arlume.toml
+channel --at gain=0``, patched copy). At W = 20 the series switch is
+strong enough at ss without the forward-biased well. The second, its
+gates on GAIN in place of GB, gave 22.96 dB at tt in the 32 dB range but
+no operating point at ss, which the sign-off counts as an error and not
+as a catch. The fault kept is the bank at two units a side, which reads
+22.56 dB in the 20 dB range at tt (function_tt 2.56 dB).
+
+8.4 Mismatch with the two-phase start-up
+----------------------------------------
+
+``make mc`` (100 fixed-seed samples at tt in each range, schematic
+netlists) on the start-up of note 7.24:
+
+- 32 dB range: gain 31.82 to 31.91 dB, fH 214 to 385 Hz, fL 1.8 to
+  3.6 mHz, supply current 58.2 to 68.5 nA. Sample 20 has no operating
+  point in regulation (and so no start-up records). 35 of the 100 samples
+  end some record with a node more than 5 mV off by 50 ms (worst, the
+  output common mode 30.8 mV high).
+- 20 dB range: gain 19.71 to 19.96 dB, fH 1.0 to 3.1 kHz, supply current
+  58.4 to 69.1 nA. Sample 20 is out of regulation again. In samples 18,
+  20, 22, 82 and 88 the response peaks between 1.5 and 3 kHz by more than
+  3 dB over its midband, so fL reads 1.5 to 1.7 kHz and fl_lo is missed
+  there. 21 samples end a record with a node more than 5 mV off (worst,
+  the output common mode 36.5 mV high). None is latched.
+
+The peaks have not been traced yet. The likely cause is the common-mode
+path of design review T5, a positive loop 1.5 dB from regenerating at tt
+that mismatch can push further. They stay listed until that path is
+repaired.

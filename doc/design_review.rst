@@ -630,3 +630,48 @@ says otherwise; ``sim`` stands for ``signoff sim signoff/arlume.toml``.
        for the mismatch and margins work.
      - ``sim psrr --corner tt --samples 20``: 50.3 dB worst, every sample
        in regulation at tt. ss and ff not run on this revision.
+
+8. Found with the model and the datasheet
+=========================================
+
+Building the model, its faults and the datasheet brought up the cases in
+the table below, in the project's own numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run and result
+   * - D1
+     - The noise bench's decade sweep ended at 141 Hz, so noise_hi left
+       out the top of its 1 to 150 Hz band.
+     - Minor
+     - The band is swept in 1 Hz steps (design notes 8.1).
+     - ``sim noise --corner tt,ss,ff --at gain=1``: 9.51, 9.40 and
+       18.81 uVrms (9.31, 9.24 and 18.83 before).
+   * - D2
+     - Over mismatch at tt, 5 of 100 samples of the 20 dB range peak
+       by more than 3 dB between 1.5 and 3 kHz, so fL reads 1.5 to
+       1.7 kHz (schematic netlists).
+     - Serious
+     - Open: not traced yet; it waits for the common-mode path's repair
+       (T5) in the mismatch and margins work (design notes 8.4).
+     - ``make mc``: samples 18, 20, 22, 82 and 88. Listed.
+   * - D3
+     - The model's two real poles do not follow the 20 dB range at ss,
+       whose response stays near its -3 dB level from 0.7 to 3 kHz.
+     - Observation
+     - None: the model_fh row judges the 32 dB range; the datasheet
+       gives the limit (design notes 8.2).
+     - ``sim model --corner ss``: fitted 20 dB range -3 dB point near
+       2.1 kHz against 677 Hz on the transistors.
+   * - D4
+     - ``make mc`` stopped at its first start-up record since the
+       start-up reader took the operating point's targets.
+     - Minor
+     - The mismatch script reads the targets first (review T1).
+     - ``make mc SAMPLES=2`` in a fresh clone, then ``make mc``.

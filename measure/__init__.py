@@ -2,6 +2,7 @@
 # __init__.py  Post-processing of ngspice testbench results
 # ============================================================================
 
+import re
 import sys
 
 import numpy as np
@@ -30,6 +31,16 @@ def db_at(frequency, magnitude, target):
     if not np.isfinite(value):
         raise MeasureError(f"magnitude is zero near {target:g} Hz")
     return value
+
+
+# ---- Netlists ---------------------------------------------------------------
+
+def subcircuit(text, name):
+    """The .subckt NAME ... .ends block of a netlist, with both lines."""
+    match = re.search(rf"^\.subckt {name}\b.*?^\.ends\b[^\n]*\n", text, re.M | re.S | re.I)
+    if not match:
+        raise MeasureError(f"no .subckt {name} in the netlist")
+    return match.group(0)
 
 
 # ---- Command line -----------------------------------------------------------
