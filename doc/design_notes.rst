@@ -975,7 +975,7 @@ At ff nothing changes (YR 20.8 mV low). The switch is not taken into the
 core, since it closes no row alone. The rows stay listed.
 
 7.20 The ripple tips the channel at tt; the bodies held by capacitors
---------------------------------------------------------------------
+---------------------------------------------------------------------
 
 ``.ci/run`` on a fresh clone of commit 9e5deb4 (the clamps of note 7.17)
 took 4 minutes 15 seconds, against 61 before, and failed on one row:
