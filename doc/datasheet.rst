@@ -1,0 +1,657 @@
+.. ----------------------------------------------------------------------
+.. datasheet.rst : Arlume ECG input channel datasheet
+.. ----------------------------------------------------------------------
+
+==============================
+Arlume ECG input channel
+==============================
+
+1. Description
+==============
+
+Arlume is the ECG input channel of a wearable patch SoC in SKY130. It is a
+capacitively coupled, fully differential two-stage amplifier that runs
+from the patch's 0.5 V logic rail and draws about 65 nA with its 5 nA
+reference current. The static GAIN pin selects a midband gain of 32 dB
+(high) or 20 dB (low). The channel has no trim and no logic.
+
+The input stage is a body-driven, inverter-based pseudo-differential pair
+of low-threshold devices. Each input drives a PMOS gate and, through a MIM
+capacitor, the body of an NMOS in its own deep n-well. A replica-bias loop
+sets the NMOS gates from the reference current, the replica's PMOS gate
+voltage is fed forward to the pair's gates, and a slow outer loop trims
+the NMOS through a second gate so that the stage's output common mode
+holds. The second stage is a fully differential common-source stage with
+Miller compensation and a continuous-time common-mode feedback amplifier.
+Stacked MOS pseudo-resistors give the DC paths. A start-up circuit that
+follows the rail's level holds the slow nodes for about 30 ms after the
+rail comes up, and again after a dip.
+
+The block diagram shows the signal path and the bias loops. Unit u is one
+``cap_mim_m3_1`` of 16 um by 16 um, about 0.5 pF.
+
+.. code-block:: text
+
+              fbnet                      core (drawn)                 stage2, cmfb
+     INP --CIN 40u--+-- X1 --> MP1 gate; CB1 --> MN1 body -- Y1 --> MN3 -- OUTP -- 2 pF
+                    +--CF 1u --------------------------------------- OUTN
+                    +--CBANK 3u -- series switch, shunt (GAIN low) -- OUTN
+                    +--RFB, RB pseudo-resistors
+     INN  (mirror image: X2, Y2, MN4, OUTN, feedback to OUTP)
+
+     IREF --> VN --> replica and error amplifier --> VB (pair's NMOS gates)
+     replica's PMOS gate --> VA (fed forward to X1, X2 through RB)
+     CMFB amplifier --> CMC (stage 2's loads); outer loop --> VT (trim gates)
+     VDD --> diode-connected inverter --> VMID
+     rail detector --> first timer (SA) --> second timer (ST): start-up holds
+
+2. Pins
+=======
+
+The channel is the subcircuit ``arlume`` of ``spice/arlume.spice``. Its
+pins are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Pin
+     - Type
+     - Description
+   * - VDD
+     - supply
+     - 0.45 to 0.55 V
+   * - VSS
+     - supply
+     - ground, also the bias of the deep n-wells under the input pair
+   * - INP, INN
+     - analog input
+     - electrode inputs, AC coupled through 20 pF each
+   * - OUTP, OUTN
+     - analog output
+     - differential output about VMID, for a 2 pF sampling load each
+   * - GAIN
+     - digital input
+     - static range select: high for 32 dB, low for 20 dB
+   * - IREF
+     - bias input
+     - 5 nA reference current into the channel
+   * - VMID
+     - analog output
+     - mid-rail, the return of the reference electrode
+
+3. Operating conditions
+=======================
+
+The figures of this datasheet hold under the conditions of the table
+below, which are those of every testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Value
+   * - Supply
+     - 0.45 to 0.55 V, with 20 mV peak-to-peak square ripple at 1 kHz
+       (1 us edges)
+   * - Temperature
+     - 0 to 70 C
+   * - Reference current
+     - 5 nA from a source of 2 GOhm and 1 pF
+   * - Electrodes
+     - 51 kOhm in parallel with 47 nF per lead, the reference lead to VMID
+   * - Output load
+     - 2 pF from each output to ground
+
+The corners are tt (typical devices, 27 C, 0.5 V), ss (slow devices, high
+resistance and capacitance, 0 C, 0.45 V) and ff (fast devices, low
+resistance and capacitance, 70 C, 0.55 V).
+
+4. Electrical characteristics
+=============================
+
+The table below gives every row of the specification and the project's
+own rows with the figure at each corner. Unless a row says otherwise, the
+figures come from the CI run of commit 808a1ae (``.ci/run`` on a fresh
+clone with an empty HOME, which runs ``signoff run signoff/arlume.toml``;
+the later commits change documents only) on the extracted core: the drawn core
+extracted by Magic (capacitance only) inside the channel, with the other
+cells from their schematics. The bench named in the last column is run by
+``signoff sim signoff/arlume.toml BENCH --corner tt,ss,ff``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 11 11 11 11 14
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source
+     - Bench
+   * - Gain error in a transient through the electrodes with ripple, 20 / 32 dB range, typical corner (function_tt)
+     - at most 1 dB
+     - 0.13 / 0.015 dB
+     - typical only
+     - typical only
+     - extracted core
+     - function
+   * - Gain error as above at every corner (function)
+     - at most 1 dB
+     - 0.13 / 0.015 dB
+     - 0.13 / 0.022 dB
+     - 0.43 / 0.26 dB
+     - extracted core
+     - function
+   * - Midband gain at 10 Hz, 32 dB range (gain_hi)
+     - 31 to 33 dB
+     - 31.91 dB
+     - 31.84 dB
+     - 31.78 dB
+     - extracted core
+     - channel
+   * - Upper -3 dB point, 32 dB range (fh_hi)
+     - at least 150 Hz
+     - 243 Hz
+     - 174 Hz
+     - 321 Hz
+     - extracted core
+     - channel
+   * - Lower -3 dB point, 32 dB range (fl_hi)
+     - at most 1 Hz
+     - 3.3 mHz
+     - 0.093 mHz
+     - 0.49 Hz
+     - extracted core
+     - channel
+   * - Lower -3 dB point, 20 dB range (fl_lo)
+     - at most 1 Hz
+     - 0.85 mHz
+     - 0.024 mHz
+     - 0.15 Hz
+     - extracted core
+     - channel
+   * - Phase margin, differential loop, 20 dB range (pm_diff)
+     - at least 45 deg
+     - 83.3 deg
+     - 96.8 deg
+     - 74.6 deg
+     - extracted core
+     - stab
+   * - Phase margin, CMFB loop (pm_cmfb)
+     - at least 45 deg
+     - 63.9 deg
+     - 56.7 deg
+     - 88.1 deg
+     - extracted core
+     - stab
+   * - Phase margin, outer common-mode loop (pm_outer_cm)
+     - at least 45 deg
+     - 91.1 deg
+     - 114.7 deg
+     - 88.5 deg
+     - extracted core
+     - stab
+   * - Phase margin, replica-bias loop (pm_replica)
+     - at least 45 deg
+     - 77.5 deg
+     - 77.5 deg
+     - 94.4 deg
+     - extracted core
+     - stab
+   * - Peak of the common-mode loop through CF, CBANK and RFB, 20 dB range
+     - none
+     - -1.46 dB
+     - -1.90 dB
+     - -12.56 dB
+     - extracted core
+     - stab
+   * - Start-up after a 1 ms ramp (startup)
+     - at most 50 ms
+     - 28.8 ms
+     - 33.0 ms
+     - 37.0 ms
+     - extracted core
+     - startup
+   * - Input-referred noise, 1 to 150 Hz, 32 dB range, estimate from .noise (noise_hi; stretch at most 25 uVrms)
+     - at most 40 uVrms
+     - 9.51 uVrms
+     - 9.40 uVrms
+     - 18.81 uVrms
+     - extracted core
+     - noise
+   * - Input-referred PSRR at 100 Hz, worst of 20 mismatch samples, 32 dB range (psrr_hi)
+     - at least 35 dB
+     - 48.8 dB
+     - typical only
+     - typical only
+     - extracted core
+     - psrr
+   * - THD, 5 mV peak at 10 Hz, 32 dB range (thd_hi, stretch)
+     - under 1 %
+     - 0.26 %
+     - typical only
+     - typical only
+     - extracted core
+     - thd
+   * - Supply current with IREF at 0.5 V, 27 C, 32 dB range (idd_hi)
+     - at most 100 nA
+     - 63.1 nA
+     - 64.7 nA
+     - 64.7 nA
+     - extracted core
+     - idd
+   * - Supply current with IREF at 0.5 V, 27 C, 20 dB range (idd_lo)
+     - at most 100 nA
+     - 63.4 nA
+     - 64.9 nA
+     - 64.5 nA
+     - extracted core
+     - idd
+   * - Model's upper -3 dB point against the transistors, 32 dB range (model_fh)
+     - at most 15 %
+     - 0.05 %
+     - 4.0 %
+     - 0.21 %
+     - model against extracted core
+     - model
+   * - X within VA at the operating point, worst range (x_at_va, own)
+     - at most 5 mV
+     - 0.41 mV
+     - 0.0044 mV
+     - 1.86 mV
+     - extracted core
+     - channel
+   * - X's common mode settled after a 1 ms ramp (x_settle, own)
+     - at most 50 ms
+     - 3.1 ms
+     - 28.2 ms
+     - 7.2 ms
+     - extracted core
+     - startup
+   * - Recovery from the latched states (latch, own)
+     - at most 50 ms
+     - 30.6 ms
+     - no value
+     - 37.0 ms
+     - extracted core
+     - startup
+   * - Settled after a 0.1 ms ramp (ramp_fast, own)
+     - at most 50 ms
+     - 28.5 ms
+     - 32.9 ms
+     - 38.1 ms
+     - extracted core
+     - supply
+   * - Settled after a 30 ms ramp (ramp_slow, own)
+     - at most 50 ms
+     - 18.9 ms
+     - no value
+     - no value
+     - extracted core
+     - supply
+   * - Settled after the rail dips to 0.2 V for 2 ms (dip, own)
+     - at most 50 ms
+     - 24.5 ms
+     - 23.5 ms
+     - 38.0 ms
+     - extracted core
+     - supply
+   * - Forward bias of the input pair's bodies, core alone (body_fwd)
+     - at most 5 mV
+     - 0.71 mV
+     - 0.22 mV
+     - 3.75 mV
+     - extracted layout
+     - core_body (signoff/core.toml)
+
+Two figures have no limit of their own but are given for the integrator.
+The 20 dB range's gain at 10 Hz is 19.95, 19.95 and 19.57 dB and its upper
+-3 dB point 1130, 677 and 1363 Hz at tt, ss and ff (extracted core,
+``channel`` with ``--at gain=0``). The differential output swing, where
+stage 2's small-signal gain has fallen to a tenth, is 367, 301 and 303 mV peak, differential, at tt, ss and ff (the
+``model`` bench's DC sweep of stage 2 inside the channel, extracted core).
+
+5. Behavioural model
+====================
+
+``model/arlume.va`` is a Verilog-A model of the whole channel, compiled by
+OpenVAF and loaded into ngspice with ``pre_osdi``. It is continuous-time
+only: a band-pass of midband gain, lower pole, upper pole and second pole
+for each range, selected by the GAIN pin, an input-referred white and
+flicker noise source, the rail coupled into the input at the fitted PSRR,
+a tanh limit at the output swing, and the supply and reference currents.
+``model/channel.spice`` wraps it as the subcircuit ``arlume``, so any
+testbench of the channel runs it in place of the transistors.
+
+The ``model`` bench fits the parameters at each corner from runs of the
+transistors at that corner (the channel's .ac in both ranges, its .noise
+and PSRR, its operating point, and a DC sweep of stage 2 for the swing),
+writes them as the card ``arlume_fit`` into its run folder, compiles the
+model and compares its .ac with the transistors'. The fitted parameters
+of the CI run are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - Midband gain, 32 dB range (a_hi)
+     - 31.91 dB
+     - 31.84 dB
+     - 31.78 dB
+   * - Lower pole, 32 dB range (fl_hi)
+     - 3.33 mHz
+     - 0.092 mHz
+     - 0.491 Hz
+   * - Upper pole, 32 dB range (fh_hi)
+     - 243.8 Hz
+     - 181.5 Hz
+     - 331.0 Hz
+   * - Second pole, 32 dB range (fp2_hi)
+     - 7.17 kHz
+     - 1 MHz (bound)
+     - 1.91 kHz
+   * - Midband gain, 20 dB range (a_lo)
+     - 19.96 dB
+     - 19.75 dB
+     - 19.62 dB
+   * - Lower pole, 20 dB range (fl_lo)
+     - 0.847 mHz
+     - 0.023 mHz
+     - 0.151 Hz
+   * - Upper pole, 20 dB range (fh_lo)
+     - 1255 Hz
+     - 2083 Hz
+     - 2006 Hz
+   * - Second pole, 20 dB range (fp2_lo)
+     - 3.59 kHz
+     - 11.7 kHz
+     - 2.01 kHz
+   * - White noise density, input-referred (en_white)
+     - 686 nV/rtHz
+     - 699 nV/rtHz
+     - 460 nV/rtHz
+   * - Flicker noise density at 1 Hz, input-referred (en_flicker)
+     - 1898 nV/rtHz
+     - 1754 nV/rtHz
+     - 7627 nV/rtHz
+   * - PSRR, input-referred, nominal devices (psrr_db)
+     - 54.9 dB
+     - 57.1 dB
+     - 55.7 dB
+   * - Output swing, differential peak (swing)
+     - 387 mV
+     - 318 mV
+     - 320 mV
+   * - Supply current without IREF, at the corner's supply and temperature (idd)
+     - 53.2 nA
+     - 47.1 nA
+     - 74.1 nA
+   * - IREF pin voltage (vn)
+     - 239.5 mV
+     - 292.2 mV
+     - 167.8 mV
+   * - VMID over VDD (vmid_ratio)
+     - 0.530
+     - 0.458
+     - 0.593
+
+The model's swing is the measured swing divided by the square root of
+0.9, so that its tanh limit also drops the gain to a tenth at the
+measured output. The model's supply current is that of the operating
+point without ripple. The idd rows average the current over a transient
+with the ripple, which reads 4.7 nA more at tt (63.1 nA with IREF, against
+53.2 nA plus the 5.25 nA of the IREF branch).
+
+The model's upper -3 dB point in the 32 dB range is within 0.05, 4.0 and 0.21 % at tt, ss and ff of
+the transistors'. In the 20 dB range at ss the transistors' response
+stays near its -3 dB level from 0.7 to 3 kHz, which two real poles do not
+follow, so the model's upper -3 dB point there lies near 2.1 kHz against
+677 Hz.
+
+6. Mismatch
+===========
+
+``make mc`` runs 100 fixed-seed mismatch samples at tt in each range on
+the schematic netlists and prints one line a sample. Its last run on this
+revision gave the results below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - 32 dB range
+     - 20 dB range
+   * - Gain at 10 Hz
+     - 31.82 to 31.91 dB
+     - 19.71 to 19.96 dB
+   * - Upper -3 dB point
+     - 214 to 385 Hz
+     - 1.0 to 3.1 kHz
+   * - Lower -3 dB point
+     - 1.8 to 3.6 mHz
+     - 0.7 to 0.9 mHz, except 5 samples (see below)
+   * - Supply current
+     - 58.2 to 68.5 nA
+     - 58.4 to 69.1 nA
+   * - Out of regulation
+     - 1 of 100 (sample 20)
+     - 1 of 100 (sample 20)
+   * - A start-up record not within 5 mV by 50 ms
+     - 35 of 100
+     - 21 of 100
+
+In samples 18, 20, 22, 82 and 88 of the 20 dB range the response peaks
+by more than 3 dB between 1.5 and 3 kHz, so the lower -3 dB point reads
+1.5 to 1.7 kHz. PSRR over the specification's 20 samples at tt is 48.8 dB
+at the worst sample (``psrr``, extracted core).
+
+7. Crossings
+============
+
+The locked corners move the transistors, supply, temperature and passives
+together. ``make crossings`` runs the shortest benches at corners that
+cross them (``crossings/crossings.toml``): slow transistors at 0 C and
+fast ones at 70 C, both at 0.45 V with typical passives, and the
+transistors' extremes against the opposite passives. Its last run on this
+revision (extracted core) gave the figures below. Every row is met at
+each crossing; the command still exits 1 because ``signoff sim`` judges
+the gain_hi row on the 20 dB range's runs as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ss, 0 C, 0.45 V
+     - ff, 70 C, 0.45 V
+     - ss, low R and C
+     - ff, 0.55 V, high R and C
+   * - Gain, 32 dB range
+     - 31.85 dB
+     - 31.36 dB
+     - 31.85 dB
+     - 31.78 dB
+   * - Upper -3 dB point, 32 dB range
+     - 195 Hz
+     - 248 Hz
+     - 220 Hz
+     - 254 Hz
+   * - Lower -3 dB point, 32 / 20 dB range
+     - 0.10 / 0.027 mHz
+     - 0.59 / 0.16 Hz
+     - 0.12 / 0.031 mHz
+     - 0.38 / 0.12 Hz
+   * - Gain, 20 dB range
+     - 19.95 dB
+     - 19.73 dB
+     - 19.95 dB
+     - 19.58 dB
+   * - Phase margins: differential, CMFB, outer, replica
+     - 97, 57, 116, 76 deg
+     - 80, 87, 90, 95 deg
+     - typical only
+     - typical only
+   * - Supply current at 0.5 V, 27 C, 20 dB range
+     - 64.9 nA
+     - 64.6 nA
+     - typical only
+     - typical only
+
+The gmin sensitivity run (gmin ten times lower) moves fL by 0.16 % and X
+by 0.06 mV at the slow crossing, and by less at the fast one.
+
+8. Supply ripple over a long record
+===================================
+
+The 4 s record is too long for the transistors, so it runs on the model.
+``make longrun`` fits the model at tt, ss and ff with the ``model`` bench,
+then runs each corner for 4 s with the benches' 20 mV, 1 kHz square
+ripple (1 us edges) on the rail and a 1 mV peak, 10 Hz differential input
+in the 32 dB range, and measures over the last 3 s. The table gives the
+spur at 1 kHz and its largest harmonic, both referred to the input by the
+signal's gain, with the fitted PSRR and with PSRR at the specification's
+35 dB floor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 14 16 14 14 16
+
+   * - Corner
+     - PSRR in the model
+     - Gain at 10 Hz
+     - Spur at 1 kHz, input-referred
+     - Under the 1 mV input
+     - Largest harmonic
+     - Harmonic, input-referred
+   * - tt
+     - 54.9 dB (fitted)
+     - 31.88 dB
+     - 5.35 uVpk
+     - -45.4 dB
+     - 3 kHz
+     - 0.57 uVpk
+   * - tt
+     - 35 dB (floor)
+     - 31.88 dB
+     - 53.0 uVpk
+     - -25.5 dB
+     - 3 kHz
+     - 5.63 uVpk
+   * - ss
+     - 57.1 dB (fitted)
+     - 31.80 dB
+     - 3.16 uVpk
+     - -50.0 dB
+     - 3 kHz
+     - 0.36 uVpk
+   * - ss
+     - 35 dB (floor)
+     - 31.79 dB
+     - 40.3 uVpk
+     - -27.9 dB
+     - 3 kHz
+     - 4.55 uVpk
+   * - ff
+     - 55.7 dB (fitted)
+     - 31.73 dB
+     - 5.80 uVpk
+     - -44.7 dB
+     - 3 kHz
+     - 0.41 uVpk
+   * - ff
+     - 35 dB (floor)
+     - 31.73 dB
+     - 62.9 uVpk
+     - -24.0 dB
+     - 3 kHz
+     - 4.44 uVpk
+
+These figures come from the model (``make longrun``, each corner's card
+fitted on the extracted core; about 25 s of ngspice a corner). The
+model's noise sources are silent in a transient, so the record holds the
+ripple and the signal only. The fitted
+PSRR is that of the nominal channel with the extracted core. Over mismatch
+the transistors' PSRR at 100 Hz falls to 48.8 dB at tt, between the two
+records.
+
+9. Typical curves
+=================
+
+The plots below are made by ``make plots`` (``tools/plots.py``) from fresh
+runs on the extracted core; each names its command in its caption. The
+gain of both ranges at the three corners:
+
+.. image:: plot_gain.png
+
+The input-referred noise density of the 32 dB range:
+
+.. image:: plot_noise.png
+
+PSRR against frequency over the 20 mismatch samples at tt:
+
+.. image:: plot_psrr.png
+
+Start-up on the 1 ms ramp at tt in the 20 dB range:
+
+.. image:: plot_startup.png
+
+The drawn core (``make picture``):
+
+.. image:: core_layout.png
+
+10. Integration notes
+=====================
+
+- IREF must be a 5 nA current into the channel from the SoC's bias
+  mirror. The testbenches give it a source impedance of 2 GOhm and 1 pF,
+  and every figure here assumes that.
+- VMID is the return of the reference electrode and the outputs' common
+  mode. It is a diode-connected inverter of about 0.4 nA, so it must drive
+  nothing but the reference lead (51 kOhm with 47 nF) and high-impedance
+  inputs such as the sampling capacitors' common mode.
+- GAIN is static and is meant to be set before the rail comes up. A
+  change while the channel runs has not been simulated.
+- The supply range is 0.45 to 0.55 V. The start-up circuit holds the slow
+  nodes for about 30 to 40 ms after the rail has come up, and again after
+  the rail dips (the testbenches dip it to 0.2 V for 2 ms). Each output
+  drives 2 pF.
+
+11. Known limits
+================
+
+The channel has the limits listed below. Each is measured, or derived
+from a figure above where it says so.
+
+- Over mismatch at ss the pair's offset is not held. The third design
+  review ran 20 samples at ss on the revision before this one: 19 were out
+  of regulation, with the outputs 214 to 376 mV apart, because the
+  pseudo-resistors carry almost no current at 0 C. This revision keeps
+  that DC path, and the run has not been repeated on it. At tt 1 sample
+  of 100 is out of regulation (``make mc``).
+- The common-mode path through CF, CBANK and RFB is a positive loop whose
+  peak is -1.46 dB at tt in the 20 dB range, and over mismatch 5 of 100
+  samples of the 20 dB range peak by more than 3 dB between 1.5 and 3 kHz.
+- The 32 dB range's upper -3 dB point at ss is 174 Hz against its 150 Hz
+  floor.
+- An electrode step decays with the lower pole's time constant, so X's
+  common mode and the outputs take about 1/(2 pi fL) to recover: about
+  50 s at tt, 30 minutes at ss (0 C) and 0.3 s at ff in the 32 dB range.
+  This is derived from fL; no transient of an electrode step was run.
+- On a 30 ms supply ramp at ss and at ff the hold is released before the
+  loops have settled, and X's common mode is still 19.2 mV (ss) and
+  12.5 mV (ff) off its operating point 60 ms after the rail is up. After
+  the latched starts at ss the output common mode ends 5.6 mV low.
+- The noise figures are estimates from .noise; ngspice has no noise in
+  transient analysis.
+- The model follows the 32 dB range closely. In the 20 dB range at ss its
+  upper -3 dB point is about three times the transistors', and its noise,
+  PSRR, swing and currents are fitted but not compared with the
+  transistors in a simulation of the model.

@@ -50,11 +50,14 @@ bench breaks its loops in that extracted core too. The corners are tt
 that the bench gave no figure because some judged node had not settled.
 Rows not met are listed with their reasons in `signoff/pending`.
 
-That CI run (commit cc2504a; the commits after it change only the
-mismatch script and documents) took 9 minutes 20 seconds on eight cores,
-shared with other simulations, and passed: `signoff run signoff/arlume.toml` ended SIGNOFF
-OPEN (everything that failed stands in `signoff/pending`) and
-`signoff run signoff/core.toml` ended SIGNOFF PASS.
+That CI run (commit 808a1ae; the commits after it change documents only)
+took 9 minutes 28 seconds on eight cores, shared with other simulations,
+and passed: `signoff run signoff/arlume.toml` ended SIGNOFF OPEN
+(everything that failed stands in `signoff/pending`; both planted circuit
+faults were caught) and `signoff run signoff/core.toml` ended SIGNOFF
+PASS. The model_fh row compares the Verilog-A model, fitted at each
+corner, with the transistors. The datasheet, `doc/datasheet.rst`, gives
+each figure with its source and the runs that this table leaves out.
 
 | row | limit | tt | ss | ff | netlist | met |
 |---|---|---|---|---|---|---|
@@ -69,12 +72,12 @@ OPEN (everything that failed stands in `signoff/pending`) and
 | pm_outer_cm, outer CM loop | at least 45 deg | 91.1 deg | 114.7 deg | 88.5 deg | extracted core | yes |
 | pm_replica, replica-bias loop | at least 45 deg | 77.5 deg | 77.5 deg | 94.4 deg | extracted core | yes |
 | startup, after a 1 ms ramp | at most 50 ms | 28.8 ms | 33.0 ms | 37.0 ms | extracted core | yes |
-| noise_hi, 1 to 150 Hz, input-referred | at most 40 uVrms | 9.3 uVrms | 9.2 uVrms | 18.8 uVrms | extracted core | yes |
+| noise_hi, 1 to 150 Hz, input-referred | at most 40 uVrms | 9.5 uVrms | 9.4 uVrms | 18.8 uVrms | extracted core | yes |
 | psrr_hi at 100 Hz, worst of 20 samples | at least 35 dB | 48.8 dB | | | extracted core | yes |
 | idd_hi at 0.5 V, 27 C | at most 100 nA | 63.1 nA | 64.7 nA | 64.7 nA | extracted core | yes |
 | idd_lo at 0.5 V, 27 C | at most 100 nA | 63.4 nA | 64.9 nA | 64.5 nA | extracted core | yes |
-| model_fh, model against transistors | at most 15% | not built | | | | no, listed |
-| noise_hi_stretch (stretch) | at most 25 uVrms | 9.3 uVrms | 9.2 uVrms | 18.8 uVrms | extracted core | yes |
+| model_fh, model's fH against the transistors | at most 15% | 0.05% | 4.0% | 0.21% | model against extracted core | yes |
+| noise_hi_stretch (stretch) | at most 25 uVrms | 9.5 uVrms | 9.4 uVrms | 18.8 uVrms | extracted core | yes |
 | thd_hi, 5 mVpk at 10 Hz (stretch) | under 1% | 0.26% | | | extracted core | yes |
 | x_at_va, X against VA at the operating point (project's own) | at most 5 mV | 0.41 mV | 0.0044 mV | 1.86 mV | extracted core | yes |
 | x_settle, X common mode after a 1 ms ramp (project's own) | at most 50 ms | 3.1 ms | 28.2 ms | 7.2 ms | extracted core | yes |
@@ -82,7 +85,7 @@ OPEN (everything that failed stands in `signoff/pending`) and
 | ramp_fast, after a 0.1 ms ramp (project's own) | at most 50 ms | 28.5 ms | 32.9 ms | 38.1 ms | extracted core | yes |
 | ramp_slow, after a 30 ms ramp (project's own) | at most 50 ms | 18.9 ms | no value | no value | extracted core | no, listed |
 | dip, after the rail dips to 0.2 V for 2 ms (project's own) | at most 50 ms | 24.5 ms | 23.5 ms | 38.0 ms | extracted core | yes |
-| body_fwd, core alone (signoff/core.toml) | at most 5 mV | 0.71 mV | 0.22 mV | 3.75 mV | extracted core | yes |
+| body_fwd, core alone (signoff/core.toml) | at most 5 mV | 0.71 mV | 0.22 mV | 3.75 mV | extracted layout | yes |
 
 The start-up is held in two phases by two timers that follow the rail's
 level, so it starts after a fast or a slow ramp and after a dip (design
@@ -90,9 +93,11 @@ notes 7.24). The start-up row and x_settle are met at every corner. The
 latch row misses at ss, where the output common mode ends 5.6 mV under
 its operating point after the latched starts, and ramp_slow (a 30 ms
 ramp) misses at ss and ff, where the release comes before the loops have
-settled. Both stay in `signoff/pending` with their figures. `make mc`
-was last run before the two-phase start-up (design notes 7.21) and its
-start-up results are not repeated here.
+settled. Both stay in `signoff/pending` with their figures. Over 100
+mismatch samples at tt (`make mc`, schematic netlists) one sample is out
+of regulation, some start-up records end with a node more than 5 mV off,
+and 5 samples of the 20 dB range peak between 1.5 and 3 kHz (design
+notes 8.4); these stand in `signoff/pending` too.
 
 The x_at_va, x_settle, latch, ramp_fast, ramp_slow and dip rows are the
 project's own, in `signoff/arlume.toml`: they keep cases of the design
@@ -100,8 +105,15 @@ review (C2, C1, the second round's latched states and T10) as rows of the
 sign-off.
 `signoff run signoff/core.toml` judges the drawn core alone: DRC, LVS
 against the hand-drawn schematic, extraction, the body_fwd row and the
-planted layout fault. The Verilog-A model is not built yet, so no figure
-comes from it.
+planted layout fault. `signoff run signoff/arlume.toml` also plants two
+circuit faults in copies of the project (stage 2's Miller capacitors
+doubled, which halves fH, and the gain bank at two units a side), and
+each must fail its row.
+
+The datasheet, `doc/datasheet.rst`, gives every figure with its source
+and command, the fitted parameters of the Verilog-A model, the mismatch
+and crossing runs, the model's 4 s ripple record, the typical curves and
+the integration notes.
 
 ![drawn core](doc/core_layout.png)
 
@@ -122,9 +134,11 @@ The channel is the subcircuit `arlume` in `spice/arlume.spice`.
 ## 4. Set-up and use
 
 The project needs the design tools of the machine on PATH (ngspice 45,
-xschem, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`) and
-`signoff`, the project's sign-off command. Python 3 with numpy, scipy and
-pytest is installed by the CI script from `requirements.txt`.
+xschem, Magic, netgen, KLayout, OpenVAF, the SKY130 PDK under
+`$PDK_ROOT`) and `signoff`, the project's sign-off command, whose last
+line is its verdict: only SIGNOFF PASS is signed off. Python 3 with numpy,
+scipy, pytest and matplotlib is installed by the CI script from
+`requirements.txt`.
 
 Simulate the whole channel on transistors, with the drawn core extracted,
 and print the gain and both -3 dB points (GAIN is hi or lo, CORNER is tt,
@@ -150,8 +164,11 @@ the passives against the transistors) with the drawn core extracted; the
 design review, section 5, gives its results. `make core` draws the core with Magic into
 `build/layout/core.gds`, `make lvs` and `make pex` run the sign-off's
 match and extraction on it, and `make picture` redraws
-`doc/core_layout.png`. `make longrun` exits with an error until the model
-exists.
+`doc/core_layout.png`. `make model` compiles the Verilog-A model with
+OpenVAF. `make longrun` fits the model at tt, ss and ff and runs its 4 s
+record with the rail's ripple, printing the 1 kHz spur and its largest
+harmonic referred to the input. `make plots` redraws the datasheet's
+curves from fresh runs.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that everything that failed stands in
@@ -168,8 +185,10 @@ off; SIGNOFF OPEN means that everything that failed stands in
 | `spice/arlume.spice` | the channel, hand-written SPICE |
 | `benches/` | ngspice testbenches and the stability bench script |
 | `measure/` | measurement scripts used by the benches |
-| `tools/` | schematic writer, RFB tee writer and the mismatch run |
-| `tests/` | unit tests and the planted layout fault |
+| `model/` | the Verilog-A model and its wrapper as the subcircuit `arlume` |
+| `tools/` | schematic writer, RFB tee writer, the mismatch run, the model's long record and the plots |
+| `tests/` | unit tests and the planted faults |
 | `signoff/` | sign-off configurations (channel, drawn core), locked limits and the pending list |
 | `doc/design_notes.rst` | design failures met, with cause and fix |
 | `doc/design_review.rst` | review findings and the runs that cover them |
+| `doc/datasheet.rst`, `doc/plot_*.png` | the datasheet and its curves, made by `tools/plots.py` |
