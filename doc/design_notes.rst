@@ -1496,3 +1496,51 @@ The peaks have not been traced yet. The likely cause is the common-mode
 path of design review T5, a positive loop 1.5 dB from regenerating at tt
 that mismatch can push further. They stay listed until that path is
 repaired.
+
+8.5 The pair's offset at ss: what holds X
+-----------------------------------------
+
+Over mismatch at ss the channel is out of regulation: ``signoff sim
+signoff/arlume.toml psrr --corner ss,ff --at gain=1 --samples 20``
+(extracted core) finds 18 of 20 samples at ss with the outputs 170 to
+370 mV apart, while at ff every sample is in regulation (worst PSRR
+43.3 dB). One ss sample (sample 2) was run again with every node of the
+DC path printed, on the schematic netlists so that devices can be
+probed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node or branch
+     - Value
+   * - OUTP, OUTN, VMID
+     - 414.0, 114.9, 205.5 mV
+   * - X1 - VA, X2 - VA
+     - 2.1, 5.3 uV
+   * - tee nodes T1, T2
+     - 43.5, 45.5 mV (VA 42.1 mV)
+   * - arm from OUTN to T1, its three pairs
+     - 114.9, 89.8, 64.3, 43.5 mV
+   * - current in that arm, in the arm from T1 to X1
+     - 0.12 fA, 0.003 fA
+   * - current in RB's bypass MSX1N, off (VGS -42 mV)
+     - 0.002 fA, with 0.95 pS of channel conductance
+
+The output side of each tee carries about 0.1 fA at 0 C whatever the
+output does, because its pairs each hold 25 mV, past their linear range.
+The off bypass of RB ties X to VA with about 1 pS, so the tee moves X by
+3 uV for 300 mV between the outputs. The DC feedback for the pair's
+offset is a factor of about 1e-5, the channel is open loop at DC, and the
+pair's offset drives the outputs to the rails. A narrower or longer
+bypass alone cannot fix this. The arm from T1 to X1 conducts 6 fS a pair
+near zero bias (0.003 fA over 0.45 mV a pair), so RB's twelve pairs
+alone would still hold X with about 0.5 fS, and 0.1 fA could then move X
+by 0.2 mV at most, well under the pair's offset.
+
+The repair needs a DC path for the offset that does not rest on
+pseudo-resistors: a DC servo of the outputs' difference acting on stage 1
+(a transistor-driven integrator, slow enough that its corner stays under
+the 1 Hz fL at ff with the loop's gain), or DC feedback devices biased so
+that their conductance follows the corners. A loop whose node is held
+only through pseudo-resistors does not settle in use, so a pseudo-resistor
+low-pass in the servo is ruled out. No attempt has been simulated yet.

@@ -628,8 +628,10 @@ says otherwise; ``sim`` stands for ``signoff sim signoff/arlume.toml``.
      - Fatal for the product
      - Open: the DC path for the offset and psrr rows at ss and ff wait
        for the mismatch and margins work.
-     - ``sim psrr --corner tt --samples 20``: 50.3 dB worst, every sample
-       in regulation at tt. ss and ff not run on this revision.
+     - ``sim psrr --corner ss,ff --at gain=1 --samples 20``: 18 of 20 out
+       of regulation at ss, 20 of 20 in regulation at ff (43.3 dB worst).
+       The DC path's currents at ss are in design notes 8.5; no repair
+       simulated yet. Listed.
 
 8. Found with the model and the datasheet
 =========================================
