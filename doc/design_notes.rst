@@ -1543,4 +1543,22 @@ pseudo-resistors: a DC servo of the outputs' difference acting on stage 1
 the 1 Hz fL at ff with the loop's gain), or DC feedback devices biased so
 that their conductance follows the corners. A loop whose node is held
 only through pseudo-resistors does not settle in use, so a pseudo-resistor
-low-pass in the servo is ruled out. No attempt has been simulated yet.
+low-pass in the servo is ruled out.
+
+Attempt 1, a DC servo on the trim gates (a one-off copy of the project,
+schematic netlists, not kept): MN2T's gate and CY2 moved to a second
+trim node VT2 with its own copy of the outer amplifier and start-up hold,
+and an NMOS pair (``W = 4``, ``L = 16``, gates on OUTP and OUTN, a 25 pA
+tail from VN) sinking from VT and VT2. ``signoff sim signoff/arlume.toml
+channel --corner tt,ss,ff --at gain=1 --schematic`` then gave -9.4,
+-3.4 and 13.9 dB with fL at 334, 193 and 420 Hz: the servo closes its
+loop inside the band. The pair's 12.5 pA a side into about 2 pF on each
+trim node integrates with a unity frequency near 30 Hz (an estimate from
+the pair's subthreshold gm), and the path from a trim gate to the outputs
+has a gain of the order of a thousand, so the servo's loop crosses in the
+kilohertz range. A corner under 1 Hz would need a million times less, far
+below what a transistor biased above its leakage gives on chip
+capacitors. The next attempts are to be the DC feedback of the tee made
+of devices whose conductance is set by a bias rather than by their
+leakage, so that it stays above the bypass's 1 pS at 0 C, and a bypass
+of RB whose off conductance is well under that path's.
