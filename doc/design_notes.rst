@@ -1558,7 +1558,28 @@ the pair's subthreshold gm), and the path from a trim gate to the outputs
 has a gain of the order of a thousand, so the servo's loop crosses in the
 kilohertz range. A corner under 1 Hz would need a million times less, far
 below what a transistor biased above its leakage gives on chip
-capacitors. The next attempts are to be the DC feedback of the tee made
-of devices whose conductance is set by a bias rather than by their
-leakage, so that it stays above the bypass's 1 pS at 0 C, and a bypass
-of RB whose off conductance is well under that path's.
+capacitors.
+
+Attempt 2, RB's bypasses MSX1N and MSX2N at ``W = 0.42``, ``L = 4`` in
+place of ``W = 4``, ``L = 1``, some forty times less off conductance
+(copy, schematic netlists; ``signoff sim signoff/arlume.toml psrr
+--corner ss --at gain=1 --samples 20 --schematic``): X1 - X2 grows from
+a few microvolts to 90 to 160 uV, and 19 of 20 samples are still out of
+regulation with the outputs at the rails. The tee's saturated 0.1 fA
+moves X by a tenth of a millivolt, under the pair's offset.
+
+Attempt 3, with attempt 2's bypasses and the tee's shunt on VMID in
+place of SB, so that the output arm sits near zero bias (the same run):
+X1 - X2 reaches 0.8 to 3 mV, but the arm from the tee to X now holds
+160 mV and its saturated current lifts X 8 to 11 mV over VA (x_at_va is
+5 mV), and 19 of 20 samples stay out of regulation.
+
+The three attempts bound the repair. A DC feedback conductance G from an
+output to X works with CF as a high-pass at about G/(2 pi CF), so fl_hi
+at 1 Hz allows G of at most 3 pS at ff. X's other conductance to VA,
+the bypass and RB, must stay under about 20 G at every corner for a DC
+gain of 20 or less for the pair's offset, and the path must bridge the
+level between the outputs (VMID) and X (VA), which is +160 mV at ss and
+-130 mV at ff, without carrying current at the operating point.
+Pseudo-resistors fail the first two at 0 C and a transistor servo fails
+the first. The choice is left for the next revision of the plan.
