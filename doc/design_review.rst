@@ -630,8 +630,9 @@ says otherwise; ``sim`` stands for ``signoff sim signoff/arlume.toml``.
        for the mismatch and margins work.
      - ``sim psrr --corner ss,ff --at gain=1 --samples 20``: 18 of 20 out
        of regulation at ss, 20 of 20 in regulation at ff (43.3 dB worst).
-       The DC path's currents at ss are in design notes 8.5; no repair
-       simulated yet. Listed.
+       The DC path's currents at ss and three attempts on copies (a
+       servo on split trim gates, weaker bypasses, the tee's shunt on
+       VMID), none holding, are in design notes 8.5. Listed.
 
 8. Found with the model and the datasheet
 =========================================
