@@ -27,9 +27,9 @@ XCF1 CMC OUTP sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=9 ; 4.5 pF across MP3, kee
 XCF2 CMC OUTN sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=9 ; matches CF1
 
 * outer common-mode amplifier
-XMOA1 VT CMC VTS VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; with MOA1B an MP3 copy at about 25 pA, half the outer loop's gain for pm_cmfb at ss
-XMOA1B VTS CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ; stacked, L 20 is the longest the kit bins
-XMOA2 VT VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=16 W=0.42 nf=1 ; MND copy at about 25 pA, 20 at ss and 32 at ff
+XMOA1 VT CMC VTS VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 mult=4 ; with MOA1B an MP3 copy at about 100 pA, four units for the 16 pF that CY1 and CY2 put on VT
+XMOA1B VTS CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 mult=4 ; stacked, L 20 is the longest the kit bins
+XMOA2 VT VN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=16 W=0.42 nf=1 mult=4 ; four MND copies at about 25 pA each, 20 at ss and 32 at ff
 
 * start-up bypasses of the sense pseudo-resistors
 XMSC1N CM ST OUTP VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=0.42 nf=1 ; long and narrow: its off leakage stays under the sense pairs' current, which sets CM

@@ -1583,3 +1583,76 @@ level between the outputs (VMID) and X (VA), which is +160 mV at ss and
 -130 mV at ff, without carrying current at the operating point.
 Pseudo-resistors fail the first two at 0 C and a transistor servo fails
 the first. The choice is left for the next revision of the plan.
+
+8.6 The common-mode path and the coupling of VT to stage 1
+----------------------------------------------------------
+
+The common-mode loop through CF, CBANK and RFB and both stages peaked at
+-1.46 dB at tt in the 20 dB range (design review T5). CY1 and CY2 couple
+stage 1's outputs to VT, whose trim devices then pull the common mode
+back: a local common-mode feedback above the outer loop's band that does
+not touch the differential signal. The peak against CY (units a side,
+``signoff sim signoff/arlume.toml stab --corner tt,ss,ff --at gain=0``,
+schematic netlists):
+
+.. list-table::
+   :header-rows: 1
+
+   * - CY
+     - Peak, tt / ss / ff
+     - pm_diff at tt
+   * - 2 (before)
+     - -1.31 / -1.78 / -13.06 dB
+     - 82.1 deg
+   * - 4
+     - -3.85 / -4.10 / -15.54 dB
+     - 77.5 deg
+   * - 8
+     - -5.56 / -5.65 / -17.28 dB
+     - 69.1 deg
+   * - 12
+     - -6.24 / -6.25 / -17.98 dB
+     - 62.7 deg
+   * - 16
+     - -6.61 / -6.57 / -18.37 dB
+     - 57.8 deg
+
+Halving CVT (VT to VB) moved the peak by 0.2 dB only. With CY at 16 units
+on the extracted core the peak is -7.29, -7.24 and -18.38 dB, but the
+latched starts no longer recovered at tt and ff (at tt CMC ended 154 mV
+off after the high start, and latch_ms at ff was 53.5 ms). CY1 and CY2
+put 16 pF on VT, which the outer amplifier's 25 pA slews five times
+slower than before. CY at 10 and 12 units showed the same on the
+extracted core (CMC 57 and 82 mV off at the end of the high start at tt).
+The outer amplifier is now four units (MOA1, MOA1B and MOA2 at
+``mult=4``), so that the outer loop keeps its speed. With CY at 16 units
+and the outer amplifier at four (extracted core):
+
+- stab, 20 dB range: peak -7.09, -7.10 and -18.21 dB, pm_diff 56.7,
+  67.8 and 65.6 deg, pm_cmfb 89.2, 78.8 and 90.4 deg.
+- stab, 32 dB range: peak -17.06, -16.73 and -29.31 dB.
+- startup: 28.4, 22.5 and 35.5 ms; latch 43.3, 43.5 and 38.0 ms, met at
+  every corner for the first time.
+- supply: the 0.1 ms ramp 27.0, 23.8 and 37.6 ms; the 30 ms ramp 13.8
+  and 20.9 ms at tt and ss, and still no value at ff (X's common mode
+  9.0 mV low, VT 8.2 mV high at the end); the dip 4.5, 4.9 and 37.0 ms.
+- channel, 32 dB range: fH 274, 188 and 365 Hz.
+
+The core grows to 199,800 um2 (DRC and LVS clean). The project's own rows
+cm_loop_peak (at most -6 dB in both ranges), fh_margin (fH of the 32 dB
+range at least 165 Hz) and idd_corner (supply current at each corner's
+own supply and temperature at most 85 nA; 84.2 nA at ff, 70 C, 0.55 V
+before this change) now hold these.
+
+8.7 The body path's share of stage 1
+------------------------------------
+
+``signoff sim signoff/arlume.toml body --corner tt,ss,ff --at gain=1``
+(``benches/body.py``, extracted core) drives stage 1 from its own input
+nets in the running channel and compares its gain at 10 Hz with the
+bodies as drawn and with them held at AC ground. The body path adds 4.3 %
+of stage 1's transconductance at tt and 4.8 % at ss. At ff it measures
+-1.1 %. X reaches each body through CB against CW at about 0.19, so the
+body carries a fifth of the input, and the NMOS's body transconductance
+is only a part of its gate's. Stage 1's gain is 25.0, 22.8 and 29.0 dB at
+tt, ss and ff in this run.

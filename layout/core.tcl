@@ -28,7 +28,7 @@ array set count {
     CW           20
     CS            6
     CBR           2
-    CY            2
+    CY           16
     CYR          20
     CVB          50
     CVT           2
