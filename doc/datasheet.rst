@@ -113,7 +113,7 @@ resistance and capacitance, 70 C, 0.55 V).
 
 The table below gives every row of the specification and the project's
 own rows with the figure at each corner. Unless a row says otherwise, the
-figures come from the CI run of commit 808a1ae (``.ci/run`` on a fresh
+figures come from the CI run of commit 85caf5a (``.ci/run`` on a fresh
 clone with an empty HOME, which runs ``signoff run signoff/arlume.toml``;
 the later commits change documents only) on the extracted core: the drawn core
 extracted by Magic (capacitance only) inside the channel, with the other
@@ -133,30 +133,37 @@ cells from their schematics. The bench named in the last column is run by
      - Bench
    * - Gain error in a transient through the electrodes with ripple, 20 / 32 dB range, typical corner (function_tt)
      - at most 1 dB
-     - 0.13 / 0.015 dB
+     - 0.019 / 0.074 dB
      - typical only
      - typical only
      - extracted core
      - function
    * - Gain error as above at every corner (function)
      - at most 1 dB
-     - 0.13 / 0.015 dB
-     - 0.13 / 0.022 dB
-     - 0.43 / 0.26 dB
+     - 0.019 / 0.074 dB
+     - 0.034 / 0.146 dB
+     - 0.42 / 0.26 dB
      - extracted core
      - function
    * - Midband gain at 10 Hz, 32 dB range (gain_hi)
      - 31 to 33 dB
      - 31.91 dB
-     - 31.84 dB
+     - 31.85 dB
      - 31.78 dB
      - extracted core
      - channel
    * - Upper -3 dB point, 32 dB range (fh_hi)
      - at least 150 Hz
-     - 243 Hz
-     - 174 Hz
-     - 321 Hz
+     - 274 Hz
+     - 188 Hz
+     - 365 Hz
+     - extracted core
+     - channel
+   * - Upper -3 dB point, 32 dB range, with margin (fh_margin, own)
+     - at least 165 Hz
+     - 274 Hz
+     - 188 Hz
+     - 365 Hz
      - extracted core
      - channel
    * - Lower -3 dB point, 32 dB range (fl_hi)
@@ -168,135 +175,142 @@ cells from their schematics. The bench named in the last column is run by
      - channel
    * - Lower -3 dB point, 20 dB range (fl_lo)
      - at most 1 Hz
-     - 0.85 mHz
+     - 1.0 mHz
      - 0.024 mHz
      - 0.15 Hz
      - extracted core
      - channel
    * - Phase margin, differential loop, 20 dB range (pm_diff)
      - at least 45 deg
-     - 83.3 deg
-     - 96.8 deg
-     - 74.6 deg
+     - 56.7 deg
+     - 67.8 deg
+     - 65.6 deg
      - extracted core
      - stab
    * - Phase margin, CMFB loop (pm_cmfb)
      - at least 45 deg
-     - 63.9 deg
-     - 56.7 deg
-     - 88.1 deg
+     - 89.2 deg
+     - 78.8 deg
+     - 90.4 deg
      - extracted core
      - stab
    * - Phase margin, outer common-mode loop (pm_outer_cm)
      - at least 45 deg
-     - 91.1 deg
-     - 114.7 deg
+     - 90.0 deg
+     - 97.6 deg
      - 88.5 deg
      - extracted core
      - stab
    * - Phase margin, replica-bias loop (pm_replica)
      - at least 45 deg
-     - 77.5 deg
-     - 77.5 deg
-     - 94.4 deg
+     - 95.2 deg
+     - 101.3 deg
+     - 89.6 deg
      - extracted core
      - stab
-   * - Peak of the common-mode loop through CF, CBANK and RFB, 20 dB range
-     - none
-     - -1.46 dB
-     - -1.90 dB
-     - -12.56 dB
+   * - Peak of the common-mode loop, 20 / 32 dB range (cm_loop_peak, own)
+     - at most -6 dB
+     - -7.09 / -17.06 dB
+     - -7.10 / -16.73 dB
+     - -18.21 / -29.31 dB
      - extracted core
      - stab
    * - Start-up after a 1 ms ramp (startup)
      - at most 50 ms
-     - 28.8 ms
-     - 33.0 ms
-     - 37.0 ms
+     - 28.4 ms
+     - 22.5 ms
+     - 35.5 ms
      - extracted core
      - startup
    * - Input-referred noise, 1 to 150 Hz, 32 dB range, estimate from .noise (noise_hi; stretch at most 25 uVrms)
      - at most 40 uVrms
-     - 9.51 uVrms
-     - 9.40 uVrms
+     - 9.53 uVrms
+     - 9.43 uVrms
      - 18.81 uVrms
      - extracted core
      - noise
    * - Input-referred PSRR at 100 Hz, worst of 20 mismatch samples, 32 dB range (psrr_hi)
      - at least 35 dB
-     - 48.8 dB
+     - 49.2 dB
      - typical only
      - typical only
      - extracted core
      - psrr
    * - THD, 5 mV peak at 10 Hz, 32 dB range (thd_hi, stretch)
      - under 1 %
-     - 0.26 %
+     - 0.17 %
      - typical only
      - typical only
      - extracted core
      - thd
    * - Supply current with IREF at 0.5 V, 27 C, 32 dB range (idd_hi)
      - at most 100 nA
-     - 63.1 nA
-     - 64.7 nA
-     - 64.7 nA
+     - 63.4 nA
+     - 64.9 nA
+     - 64.9 nA
      - extracted core
      - idd
    * - Supply current with IREF at 0.5 V, 27 C, 20 dB range (idd_lo)
      - at most 100 nA
      - 63.4 nA
-     - 64.9 nA
-     - 64.5 nA
+     - 65.0 nA
+     - 64.7 nA
+     - extracted core
+     - idd
+   * - Supply current with IREF at the corner's own supply and temperature, 20 / 32 dB range (idd_corner, own)
+     - at most 85 nA
+     - 63.4 / 63.4 nA
+     - 54.6 / 55.7 nA
+     - 84.3 / 84.0 nA
      - extracted core
      - idd
    * - Model's upper -3 dB point against the transistors, 32 dB range (model_fh)
      - at most 15 %
-     - 0.05 %
-     - 4.0 %
-     - 0.21 %
+     - 0.01 %
+     - 1.9 %
+     - 3.8 %
      - model against extracted core
      - model
    * - X within VA at the operating point, worst range (x_at_va, own)
      - at most 5 mV
-     - 0.41 mV
-     - 0.0044 mV
-     - 1.86 mV
+     - 0.40 mV
+     - 0.0049 mV
+     - 1.87 mV
      - extracted core
      - channel
    * - X's common mode settled after a 1 ms ramp (x_settle, own)
      - at most 50 ms
-     - 3.1 ms
-     - 28.2 ms
+     - 2.0 ms
+     - 9.6 ms
      - 7.2 ms
      - extracted core
      - startup
    * - Recovery from the latched states (latch, own)
      - at most 50 ms
-     - 30.6 ms
-     - no value
-     - 37.0 ms
+     - 43.3 ms
+     - 43.5 ms
+     - 38.0 ms
      - extracted core
      - startup
    * - Settled after a 0.1 ms ramp (ramp_fast, own)
      - at most 50 ms
-     - 28.5 ms
-     - 32.9 ms
-     - 38.1 ms
+     - 27.0 ms
+     - 23.8 ms
+     - 37.6 ms
      - extracted core
      - supply
    * - Settled after a 30 ms ramp (ramp_slow, own)
      - at most 50 ms
-     - 18.9 ms
-     - no value
+     - 13.8 ms
+     - 20.9 ms
      - no value
      - extracted core
      - supply
    * - Settled after the rail dips to 0.2 V for 2 ms (dip, own)
      - at most 50 ms
-     - 24.5 ms
-     - 23.5 ms
-     - 38.0 ms
+     - 4.5 ms
+     - 4.9 ms
+     - 37.0 ms
      - extracted core
      - supply
    * - Forward bias of the input pair's bodies, core alone (body_fwd)
@@ -307,12 +321,16 @@ cells from their schematics. The bench named in the last column is run by
      - extracted layout
      - core_body (signoff/core.toml)
 
-Two figures have no limit of their own but are given for the integrator.
-The 20 dB range's gain at 10 Hz is 19.95, 19.95 and 19.57 dB and its upper
--3 dB point 1130, 677 and 1363 Hz at tt, ss and ff (extracted core,
-``channel`` with ``--at gain=0``). The differential output swing, where
-stage 2's small-signal gain has fallen to a tenth, is 367, 301 and 303 mV peak, differential, at tt, ss and ff (the
-``model`` bench's DC sweep of stage 2 inside the channel, extracted core).
+Three figures have no limit of their own but are given for the
+integrator. The 20 dB range's gain at 10 Hz is 19.96, 19.95 and 19.58 dB
+and its upper -3 dB point 1128, 1507 and 1061 Hz at tt, ss and ff
+(extracted core, ``channel`` with ``--at gain=0``). The differential
+output swing, where stage 2's small-signal gain has fallen to a tenth, is
+367, 302 and 303 mV peak (the ``model`` bench's DC sweep of stage 2 inside
+the channel, extracted core). The body path adds 4.3 %,
+4.8 % and -1.1 % of stage 1's transconductance at tt, ss and ff
+(``signoff sim signoff/arlume.toml body --at gain=1``, extracted core):
+X reaches each NMOS body at about a fifth, through CB against CW.
 
 5. Behavioural model
 ====================
@@ -342,49 +360,49 @@ of the CI run are listed below.
      - ss
      - ff
    * - Midband gain, 32 dB range (a_hi)
-     - 31.91 dB
-     - 31.84 dB
-     - 31.78 dB
+     - 31.92 dB
+     - 31.85 dB
+     - 31.83 dB
    * - Lower pole, 32 dB range (fl_hi)
      - 3.33 mHz
      - 0.092 mHz
-     - 0.491 Hz
+     - 0.496 Hz
    * - Upper pole, 32 dB range (fh_hi)
-     - 243.8 Hz
-     - 181.5 Hz
-     - 331.0 Hz
+     - 298.6 Hz
+     - 192.5 Hz
+     - 545.5 Hz
    * - Second pole, 32 dB range (fp2_hi)
-     - 7.17 kHz
+     - 963 Hz
      - 1 MHz (bound)
-     - 1.91 kHz
+     - 545.5 Hz
    * - Midband gain, 20 dB range (a_lo)
-     - 19.96 dB
-     - 19.75 dB
-     - 19.62 dB
+     - 20.10 dB
+     - 19.98 dB
+     - 19.74 dB
    * - Lower pole, 20 dB range (fl_lo)
-     - 0.847 mHz
-     - 0.023 mHz
-     - 0.151 Hz
+     - 0.876 mHz
+     - 0.024 mHz
+     - 0.155 Hz
    * - Upper pole, 20 dB range (fh_lo)
-     - 1255 Hz
-     - 2083 Hz
-     - 2006 Hz
+     - 1890 Hz
+     - 1991 Hz
+     - 1524 Hz
    * - Second pole, 20 dB range (fp2_lo)
-     - 3.59 kHz
-     - 11.7 kHz
-     - 2.01 kHz
+     - 1890 Hz
+     - 1991 Hz
+     - 1524 Hz
    * - White noise density, input-referred (en_white)
-     - 686 nV/rtHz
-     - 699 nV/rtHz
-     - 460 nV/rtHz
+     - 689 nV/rtHz
+     - 701 nV/rtHz
+     - 462 nV/rtHz
    * - Flicker noise density at 1 Hz, input-referred (en_flicker)
      - 1898 nV/rtHz
-     - 1754 nV/rtHz
-     - 7627 nV/rtHz
+     - 1756 nV/rtHz
+     - 7619 nV/rtHz
    * - PSRR, input-referred, nominal devices (psrr_db)
-     - 54.9 dB
-     - 57.1 dB
-     - 55.7 dB
+     - 59.2 dB
+     - 61.4 dB
+     - 61.5 dB
    * - Output swing, differential peak (swing)
      - 387 mV
      - 318 mV
@@ -392,7 +410,7 @@ of the CI run are listed below.
    * - Supply current without IREF, at the corner's supply and temperature (idd)
      - 53.2 nA
      - 47.1 nA
-     - 74.1 nA
+     - 74.2 nA
    * - IREF pin voltage (vn)
      - 239.5 mV
      - 292.2 mV
@@ -406,21 +424,22 @@ The model's swing is the measured swing divided by the square root of
 0.9, so that its tanh limit also drops the gain to a tenth at the
 measured output. The model's supply current is that of the operating
 point without ripple. The idd rows average the current over a transient
-with the ripple, which reads 4.7 nA more at tt (63.1 nA with IREF, against
+with the ripple, which reads 4.9 nA more at tt (63.4 nA with IREF, against
 53.2 nA plus the 5.25 nA of the IREF branch).
 
-The model's upper -3 dB point in the 32 dB range is within 0.05, 4.0 and 0.21 % at tt, ss and ff of
-the transistors'. In the 20 dB range at ss the transistors' response
-stays near its -3 dB level from 0.7 to 3 kHz, which two real poles do not
-follow, so the model's upper -3 dB point there lies near 2.1 kHz against
-677 Hz.
+The model's upper -3 dB point in the 32 dB range is within 0.01, 1.9 and
+3.8 % of the transistors' at tt, ss and ff (the model_fh row). In the
+20 dB range its fitted poles, two equal ones at each corner, put the
+upper -3 dB point at 1217, 1281 and 981 Hz against 1128, 1507 and 1061 Hz
+on the transistors (computed from the fitted poles, not simulated).
 
 6. Mismatch
 ===========
 
 ``make mc`` runs 100 fixed-seed mismatch samples at tt in each range on
-the schematic netlists and prints one line a sample. Its last run on this
-revision gave the results below.
+the schematic netlists and prints one line a sample. Its last run, on
+commit 796ed44 (before CY1 and CY2 went to 16 units), gave the results
+below.
 
 .. list-table::
    :header-rows: 1
@@ -450,8 +469,8 @@ revision gave the results below.
 
 In samples 18, 20, 22, 82 and 88 of the 20 dB range the response peaks
 by more than 3 dB between 1.5 and 3 kHz, so the lower -3 dB point reads
-1.5 to 1.7 kHz. PSRR over the specification's 20 samples at tt is 48.8 dB
-at the worst sample (``psrr``, extracted core).
+1.5 to 1.7 kHz. PSRR over the specification's 20 samples at tt is 49.2 dB
+at the worst sample on this revision (``psrr``, extracted core).
 
 7. Crossings
 ============
@@ -460,8 +479,9 @@ The locked corners move the transistors, supply, temperature and passives
 together. ``make crossings`` runs the shortest benches at corners that
 cross them (``crossings/crossings.toml``): slow transistors at 0 C and
 fast ones at 70 C, both at 0.45 V with typical passives, and the
-transistors' extremes against the opposite passives. Its last run on this
-revision (extracted core) gave the figures below. Every row is met at
+transistors' extremes against the opposite passives. Its last run, on the
+revision before CY1 and CY2 went to 16 units (commit 0930d19, extracted
+core), gave the figures below. Every row is met at
 each crossing; the command still exits 1 because ``signoff sim`` judges
 the gain_hi row on the 20 dB range's runs as well.
 
@@ -532,54 +552,54 @@ signal's gain, with the fitted PSRR and with PSRR at the specification's
      - Largest harmonic
      - Harmonic, input-referred
    * - tt
-     - 54.9 dB (fitted)
-     - 31.88 dB
-     - 5.35 uVpk
-     - -45.4 dB
+     - 59.2 dB (fitted)
+     - 31.89 dB
+     - 2.76 uVpk
+     - -51.2 dB
      - 3 kHz
-     - 0.57 uVpk
+     - 0.14 uVpk
    * - tt
      - 35 dB (floor)
-     - 31.88 dB
-     - 53.0 uVpk
-     - -25.5 dB
+     - 31.89 dB
+     - 44.8 uVpk
+     - -27.0 dB
      - 3 kHz
-     - 5.63 uVpk
+     - 2.28 uVpk
    * - ss
-     - 57.1 dB (fitted)
+     - 61.4 dB (fitted)
+     - 31.81 dB
+     - 2.05 uVpk
+     - -53.7 dB
+     - 3 kHz
+     - 0.23 uVpk
+   * - ss
+     - 35 dB (floor)
      - 31.80 dB
-     - 3.16 uVpk
-     - -50.0 dB
+     - 42.7 uVpk
+     - -27.4 dB
      - 3 kHz
-     - 0.36 uVpk
-   * - ss
+     - 4.82 uVpk
+   * - ff
+     - 61.5 dB (fitted)
+     - 31.79 dB
+     - 2.44 uVpk
+     - -52.2 dB
+     - 3 kHz
+     - 0.11 uVpk
+   * - ff
      - 35 dB (floor)
      - 31.79 dB
-     - 40.3 uVpk
-     - -27.9 dB
+     - 51.8 uVpk
+     - -25.7 dB
      - 3 kHz
-     - 4.55 uVpk
-   * - ff
-     - 55.7 dB (fitted)
-     - 31.73 dB
-     - 5.80 uVpk
-     - -44.7 dB
-     - 3 kHz
-     - 0.41 uVpk
-   * - ff
-     - 35 dB (floor)
-     - 31.73 dB
-     - 62.9 uVpk
-     - -24.0 dB
-     - 3 kHz
-     - 4.44 uVpk
+     - 2.41 uVpk
 
 These figures come from the model (``make longrun``, each corner's card
 fitted on the extracted core; about 25 s of ngspice a corner). The
 model's noise sources are silent in a transient, so the record holds the
 ripple and the signal only. The fitted
 PSRR is that of the nominal channel with the extracted core. Over mismatch
-the transistors' PSRR at 100 Hz falls to 48.8 dB at tt, between the two
+the transistors' PSRR at 100 Hz falls to 49.2 dB at tt, between the two
 records.
 
 9. Typical curves
@@ -620,7 +640,7 @@ The drawn core (``make picture``):
 - GAIN is static and is meant to be set before the rail comes up. A
   change while the channel runs has not been simulated.
 - The supply range is 0.45 to 0.55 V. The start-up circuit holds the slow
-  nodes for about 30 to 40 ms after the rail has come up, and again after
+  nodes for about 20 to 40 ms after the rail has come up, and again after
   the rail dips (the testbenches dip it to 0.2 V for 2 ms). Each output
   drives 2 pF.
 
@@ -630,28 +650,28 @@ The drawn core (``make picture``):
 The channel has the limits listed below. Each is measured, or derived
 from a figure above where it says so.
 
-- Over mismatch at ss the pair's offset is not held. The third design
-  review ran 20 samples at ss on the revision before this one: 19 were out
-  of regulation, with the outputs 214 to 376 mV apart, because the
-  pseudo-resistors carry almost no current at 0 C. This revision keeps
-  that DC path, and the run has not been repeated on it. At tt 1 sample
+- Over mismatch at ss the pair's offset is not held: 18 of 20 samples
+  are out of regulation, with the outputs 170 to 370 mV apart
+  (``signoff sim signoff/arlume.toml psrr --corner ss --at gain=1
+  --samples 20``, extracted core, commit 796ed44, whose DC path this
+  revision keeps). At 0 C the off bypass of RB holds X at VA and the
+  feedback tee carries about 0.1 fA, so the channel is open loop at DC
+  there. At ff all 20 samples hold (43.3 dB worst PSRR). At tt 1 sample
   of 100 is out of regulation (``make mc``).
-- The common-mode path through CF, CBANK and RFB is a positive loop whose
-  peak is -1.46 dB at tt in the 20 dB range, and over mismatch 5 of 100
-  samples of the 20 dB range peak by more than 3 dB between 1.5 and 3 kHz.
-- The 32 dB range's upper -3 dB point at ss is 174 Hz against its 150 Hz
-  floor.
+- Over mismatch at tt 5 of 100 samples of the 20 dB range peaked by more
+  than 3 dB between 1.5 and 3 kHz in the last ``make mc`` run (before the
+  common-mode path's repair, whose peak is now -7.1 dB at tt).
 - An electrode step decays with the lower pole's time constant, so X's
   common mode and the outputs take about 1/(2 pi fL) to recover: about
   50 s at tt, 30 minutes at ss (0 C) and 0.3 s at ff in the 32 dB range.
   This is derived from fL; no transient of an electrode step was run.
-- On a 30 ms supply ramp at ss and at ff the hold is released before the
-  loops have settled, and X's common mode is still 19.2 mV (ss) and
-  12.5 mV (ff) off its operating point 60 ms after the rail is up. After
-  the latched starts at ss the output common mode ends 5.6 mV low.
+- On a 30 ms supply ramp at ff the hold is released before the loops
+  have settled, and X's common mode is still 9.0 mV under its operating
+  point 60 ms after the rail is up.
+- The supply current at ff, 70 C and 0.55 V is 84.3 nA, close to the
+  85 nA that the project holds it to.
 - The noise figures are estimates from .noise; ngspice has no noise in
   transient analysis.
-- The model follows the 32 dB range closely. In the 20 dB range at ss its
-  upper -3 dB point is about three times the transistors', and its noise,
-  PSRR, swing and currents are fitted but not compared with the
-  transistors in a simulation of the model.
+- The model follows the 32 dB range closely. Its noise, PSRR, swing and
+  currents are fitted but not compared with the transistors in a
+  simulation of the model.

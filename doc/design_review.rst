@@ -579,22 +579,29 @@ says otherwise; ``sim`` stands for ``signoff sim signoff/arlume.toml``.
      - The common-mode path through CF, CBANK and RFB peaks at -1.55 dB
        at tt in the 20 dB range.
      - Serious
-     - Open: the repair of stage 1's own common-mode gain and its row
-       wait for the mismatch and margins work, after the model and the
-       datasheet.
-     - ``sim stab --corner tt,ss,ff``: cm_loop_peak_db -1.46, -1.91 and
-       -12.57 dB with this revision.
+     - Stage 1's own common-mode gain lowered: CY1 and CY2 (stage 1's
+       outputs to VT) at 16 units in place of 2, and the outer amplifier
+       at four units so that the outer loop keeps its speed with the
+       larger load on VT (design notes 8.6). Row cm_loop_peak of the
+       project's own, at most -6 dB in both ranges.
+     - ``sim stab --corner tt,ss,ff --at gain=0,1``: -7.09, -7.10 and
+       -18.21 dB (20 dB range), -17.06, -16.73 and -29.31 dB (32 dB
+       range); pm_diff 56.7 deg at tt. Met.
    * - T6
      - fH in the 32 dB range is 151.3 Hz at ss against its 150 Hz floor.
      - Serious (margin)
-     - Open for the margins work; this revision's stage 2 raises it.
-     - ``sim channel --corner ss --at gain=1``: 173.9 Hz.
+     - Stage 2's changes for T2 and the larger CY raise it. Rows
+       fh_margin (at least 165 Hz) and idd_corner (at most 85 nA at each
+       corner's own supply and temperature) of the project's own.
+     - CI run of commit 85caf5a: fh_margin 274, 188 and 365 Hz;
+       idd_corner at most 84.3 nA (ff, 70 C, 0.55 V). Met.
    * - T7
      - The body drive is at about a fifth (CW against CB); no figure
        gives its share of stage 1's transconductance.
      - Observation
-     - Open: the figure waits for the margins work.
-     - None yet.
+     - The ``body`` bench prints the share (design notes 8.7). No larger
+       coupling is taken.
+     - ``sim body --corner tt,ss,ff --at gain=1``: 4.3, 4.8 and -1.1 %.
    * - T8
      - Four leaf schematics are written from SPICE by a general writer.
      - Serious (style)
