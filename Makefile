@@ -53,7 +53,7 @@ psrr: netlists core
 	$(SIM) psrr --corner $(CORNER) $(AT) --samples 20
 
 mc: netlists core
-	$(PYTHON) tools/mc.py --samples $(SAMPLES) --schematic
+	$(PYTHON) tools/mc.py --samples $(SAMPLES) --corner $(CORNER) --schematic
 
 gmin: netlists core
 	@status=0; for corner in tt ss ff; do \

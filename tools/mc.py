@@ -23,8 +23,8 @@ REGULATION = re.compile(r"operating point in regulation: (\d)")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
-def simulate(bench, gain, samples, out, schematic):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--at", f"gain={gain}",
+def simulate(bench, corner, gain, samples, out, schematic):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"gain={gain}",
                "--samples", str(samples), "--out", str(out)]
     if schematic:
         command.append("--schematic")
@@ -46,11 +46,16 @@ def read(folder):
     return figures
 
 
-def sample_folders(out, bench, gain):
+def sample_folders(out, bench, corner, gain):
+    """Run folder of each sample. Where a bench also runs at the fixed
+    conditions of another row (the supply current at 0.5 V, 27 C), the
+    folder at the corner's own conditions is taken."""
     runs = out / "spec" / bench
     found = {}
-    for folder in runs.glob(f"tt_gain_{gain}*_sample_*"):
-        found[int(folder.name.rsplit("_", 1)[1])] = folder
+    for folder in sorted(runs.glob(f"{corner}_gain_{gain}*_sample_*")):
+        sample = int(folder.name.rsplit("_", 1)[1])
+        if sample not in found or "_temp_" not in folder.name:
+            found[sample] = folder
     return found
 
 
@@ -102,8 +107,9 @@ def ends_off(folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="mismatch run of the channel at tt")
+    parser = argparse.ArgumentParser(description="mismatch run of the channel at one corner")
     parser.add_argument("--samples", type=int, default=100)
+    parser.add_argument("--corner", choices=("tt", "ss", "ff"), default="tt")
     parser.add_argument("--schematic", action="store_true")
     parser.add_argument("--report", action="store_true",
                         help="read the run folders of the last run again, simulate nothing")
@@ -111,18 +117,18 @@ def main():
 
     missing = 0
     for gain in (1, 0):
-        channel = ROOT / "build" / "mc" / f"channel_{gain}"
-        idd = ROOT / "build" / "mc" / f"idd_{gain}"
-        start = ROOT / "build" / "mc" / f"startup_{gain}"
+        folder = ROOT / "build" / "mc" / args.corner
+        channel = folder / f"channel_{gain}"
+        idd = folder / f"idd_{gain}"
+        start = folder / f"startup_{gain}"
         if not args.report:
-            simulate("channel", gain, args.samples, channel, args.schematic)
-            simulate("idd", gain, args.samples, idd, args.schematic)
-            simulate("startup", gain, args.samples, start, args.schematic)
-        ac = sample_folders(channel, "channel", gain)
-        current = sample_folders(idd, "idd", gain)
-        ramp = sample_folders(start, "startup", gain)
+            for bench, out in (("channel", channel), ("idd", idd), ("startup", start)):
+                simulate(bench, args.corner, gain, args.samples, out, args.schematic)
+        ac = sample_folders(channel, "channel", args.corner, gain)
+        current = sample_folders(idd, "idd", args.corner, gain)
+        ramp = sample_folders(start, "startup", args.corner, gain)
 
-        print(f"range {32 if gain else 20} dB, tt, {args.samples} samples")
+        print(f"range {32 if gain else 20} dB, {args.corner}, {args.samples} samples")
         print(f"{'sample':>6} {'gain_db':>8} {'fh_hz':>8} {'fl_hz':>9} {'vt_v':>7} "
               f"{'yr_v':>7} {'idd_na':>7} {'regulated':>9} {'start_ms':>8} {'latch_ms':>8}")
         unregulated = 0

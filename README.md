@@ -157,7 +157,8 @@ Run the tests, which are what CI runs (pytest, the drawn core, then
 `make stab GAIN=lo` prints the phase margins of the differential, common
 mode feedback, outer common-mode and replica-bias loops. `make noise`,
 `make psrr` and `make gmin` (the gmin sensitivity run) do what they name.
-`make mc` runs 100 mismatch samples at tt in both ranges on the schematic
+`make mc` (or `make mc CORNER=ss`) runs 100 mismatch samples at tt (or the
+corner given) in both ranges on the schematic
 netlists and prints one line a sample (gain, fH, fL, VT, YR, supply
 current, regulation, and the start-up bench's ramp and latched-start
 times), with the count of samples out of regulation and of samples that
