@@ -3,8 +3,6 @@
 # body.py : the body path's share of stage 1's transconductance
 # ----------------------------------------------------------------------
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import MeasureError, subcircuit                # noqa: E402
-from stab import open_channel, open_core                    # noqa: E402
+from stab import inputs, open_channel, open_core, open_deck, simulate  # noqa: E402
 
 AT = 10.0
 
@@ -34,26 +32,11 @@ def deck(header, cells, gain):
     # the feedback network as for the loop gains, so its gain is that of
     # its real loads whatever the loop does.
     gain_x = "mag((v(xdut.y1) - v(xdut.y2)) / (v(xdut.x1c) - v(xdut.x2c)))"
-    text = [
-        "* body : stage 1's gain with the bodies as drawn and AC-grounded",
-        f".include {header}",
-        f".param gain={gain} electrode_noise=1 sx=-1 cbody=1e-18",
-        ".param va_x=1 ib_x=0 va_cmfb=0 ib_cmfb=0 va_outer=0 ib_outer=0",
-        ".param va_replica=0 ib_replica=0",
-        cells,
-        (ROOT / "benches" / "fixture.inc").read_text().replace(" arlume\n", " arlume_open\n"),
-        "vdd  vdd 0 {vdd}",
-        "vsp  sp body 0",
-        "vsn  sn body 0",
-        ".control",
-        "set num_threads=1",
-        "optran 1 1 1 0 0 0",
-        "option vntol=1e-3 reltol=1e-3 itl1=500",
-        "op",
-        (ROOT / "benches" / "opcheck.inc").read_text().replace("xdut.xcore.vb", "xdut.vb"),
-        "if $opok = 0",
-        "  quit 1",
-        "end",
+    parameters = (f"gain={gain} cbody=1e-18 va_x=1 ib_x=0 va_cmfb=0 ib_cmfb=0 "
+                  "va_outer=0 ib_outer=0 va_replica=0 ib_replica=0")
+    text = open_deck("* body : stage 1's gain with the bodies as drawn and AC-grounded",
+                     header, cells, parameters)
+    text += [
         f"ac lin 1 {AT} {AT}",
         f"let drawn_db = 20*log10({gain_x})",
         "echo \"stage1_gain_db = $&drawn_db\"",
@@ -75,10 +58,7 @@ def deck(header, cells, gain):
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        gain = float(os.environ.get("SIGNOFF_GAIN", "1"))
+        header, netlist, folder, gain = inputs("1")
     except (KeyError, ValueError, OSError) as error:
         print(f"body: {error}", file=sys.stderr)
         return 1
@@ -86,22 +66,15 @@ def main():
     try:
         core = grounded_bodies(open_core(subcircuit(netlist, "core")))
         cells = netlist + core + open_channel((ROOT / "spice" / "arlume.spice").read_text())
-        (folder / "body.sp").write_text(deck(header, cells, gain))
-        result = subprocess.run(["ngspice", "-b", "body.sp"], cwd=folder,
-                                capture_output=True, text=True)
-        output = result.stdout + result.stderr
-        (folder / "body.log").write_text(output)
-        if result.returncode != 0 or "rror" in output:
-            raise MeasureError("ngspice failed or the operating point is out of "
-                               "regulation, see body.log")
+        output = simulate(folder, "body", deck(header, cells, gain))
         figures = {}
-        for line in result.stdout.splitlines():
+        for line in output.splitlines():
             name, _, value = line.partition(" = ")
             if name in ("stage1_gain_db", "stage1_gate_only_db"):
                 figures[name] = float(value)
         if len(figures) != 2:
             raise MeasureError("a gain is missing from body.log")
-    except (MeasureError, ValueError) as error:
+    except (MeasureError, ValueError, OSError) as error:
         print(f"body: {error}", file=sys.stderr)
         return 1
 

@@ -109,12 +109,12 @@ SOURCE = {"diff": "vx1", "cm": "vx1", "cmfb": "vcmfb", "outer": "vouter",
           "replica": "vreplica"}
 
 
-def deck(header, cells, gain):
-    zero = " ".join(f"va_{p}=0 ib_{p}=0" for p in sorted(set(PROBE.values())))
-    text = [
-        "* stab : loop gains by double injection",
+def open_deck(title, header, cells, parameters):
+    """Deck lines of the open channel up to its checked operating point."""
+    return [
+        title,
         f".include {header}",
-        f".param gain={gain} electrode_noise=1 sx=-1 {zero}",
+        f".param electrode_noise=1 sx=-1 {parameters}",
         cells,
         (ROOT / "benches" / "fixture.inc").read_text().replace(" arlume\n", " arlume_open\n"),
         "vdd  vdd 0 {vdd}",
@@ -135,6 +135,12 @@ def deck(header, cells, gain):
         "  quit 1",
         "end",
     ]
+
+
+def deck(header, cells, gain):
+    zero = " ".join(f"va_{p}=0 ib_{p}=0" for p in sorted(set(PROBE.values())))
+    text = open_deck("* stab : loop gains by double injection", header, cells,
+                     f"gain={gain} {zero}")
     for name in BREAKS:
         probe = PROBE[name]
         sign = BREAKS[name][4] or -1
@@ -158,12 +164,27 @@ def deck(header, cells, gain):
 # Run
 # ----------------------------------------------------------------------
 
+def inputs(default_gain):
+    """Header, netlist, run folder and gain that the sign-off passes."""
+    return (os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+            Path(os.environ["SIGNOFF_DIR"]), float(os.environ.get("SIGNOFF_GAIN", default_gain)))
+
+
+def simulate(folder, name, text):
+    """Run one deck in the run folder; its output goes to NAME.log."""
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                            capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "rror" in result.stdout + result.stderr:
+        raise MeasureError(f"ngspice failed or the operating point is out of "
+                           f"regulation, see {name}.log")
+    return result.stdout
+
+
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        gain = float(os.environ.get("SIGNOFF_GAIN", "0"))
+        header, netlist, folder, gain = inputs("0")
     except (KeyError, ValueError, OSError) as error:
         print(f"stab: {error}", file=sys.stderr)
         return 1
@@ -173,13 +194,7 @@ def main():
         # extracted or the schematic; the replica loop is broken inside it.
         cells = netlist + open_core(subcircuit(netlist, "core")) + \
             open_channel((ROOT / "spice" / "arlume.spice").read_text())
-        (folder / "stab.sp").write_text(deck(header, cells, gain))
-        result = subprocess.run(["ngspice", "-b", "stab.sp"], cwd=folder,
-                                capture_output=True, text=True)
-        (folder / "stab.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or "rror" in result.stdout + result.stderr:
-            raise MeasureError("ngspice failed or the operating point is out of "
-                               "regulation, see stab.log")
+        simulate(folder, "stab", deck(header, cells, gain))
 
         figures = {}
         for name, (*_, figure) in BREAKS.items():
