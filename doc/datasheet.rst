@@ -479,11 +479,10 @@ The locked corners move the transistors, supply, temperature and passives
 together. ``make crossings`` runs the shortest benches at corners that
 cross them (``crossings/crossings.toml``): slow transistors at 0 C and
 fast ones at 70 C, both at 0.45 V with typical passives, and the
-transistors' extremes against the opposite passives. Its last run, on the
-revision before CY1 and CY2 went to 16 units (commit 0930d19, extracted
-core), gave the figures below. Every row is met at
-each crossing; the command still exits 1 because ``signoff sim`` judges
-the gain_hi row on the 20 dB range's runs as well.
+transistors' extremes against the opposite passives. Its last run, on
+commit b361ba2 (extracted core), gave the figures below. Every row is met
+at each crossing; the command still exits 1 because ``signoff sim``
+judges the gain_hi row on the 20 dB range's runs as well.
 
 .. list-table::
    :header-rows: 1
@@ -496,37 +495,43 @@ the gain_hi row on the 20 dB range's runs as well.
      - ff, 0.55 V, high R and C
    * - Gain, 32 dB range
      - 31.85 dB
-     - 31.36 dB
+     - 31.37 dB
      - 31.85 dB
      - 31.78 dB
    * - Upper -3 dB point, 32 dB range
-     - 195 Hz
-     - 248 Hz
-     - 220 Hz
-     - 254 Hz
+     - 212 Hz
+     - 255 Hz
+     - 239 Hz
+     - 289 Hz
    * - Lower -3 dB point, 32 / 20 dB range
      - 0.10 / 0.027 mHz
-     - 0.59 / 0.16 Hz
+     - 0.59 / 0.18 Hz
      - 0.12 / 0.031 mHz
      - 0.38 / 0.12 Hz
    * - Gain, 20 dB range
      - 19.95 dB
-     - 19.73 dB
+     - 19.74 dB
      - 19.95 dB
-     - 19.58 dB
+     - 19.59 dB
    * - Phase margins: differential, CMFB, outer, replica
-     - 97, 57, 116, 76 deg
-     - 80, 87, 90, 95 deg
-     - typical only
-     - typical only
-   * - Supply current at 0.5 V, 27 C, 20 dB range
-     - 64.9 nA
-     - 64.6 nA
-     - typical only
-     - typical only
+     - 67, 79, 97, 101 deg
+     - 61, 89, 90, 90 deg
+     - not run
+     - not run
+   * - Peak of the common-mode loop, 20 dB range
+     - -7.2 dB
+     - -15.2 dB
+     - not run
+     - not run
+   * - Supply current, 20 dB range, at 0.5 V and 27 C / at the crossing's
+       own supply and temperature
+     - 64.9 / 54.4 nA
+     - 64.8 / 72.4 nA
+     - not run
+     - not run
 
-The gmin sensitivity run (gmin ten times lower) moves fL by 0.16 % and X
-by 0.06 mV at the slow crossing, and by less at the fast one.
+The gmin sensitivity run (gmin ten times lower) moves fL by 0.31 % and X
+by 0.05 mV at the slow crossing, and by less at the fast one.
 
 8. Supply ripple over a long record
 ===================================
