@@ -436,10 +436,9 @@ on the transistors (computed from the fitted poles, not simulated).
 6. Mismatch
 ===========
 
-``make mc`` runs 100 fixed-seed mismatch samples at tt in each range on
-the schematic netlists and prints one line a sample. Its last run, on
-commit 796ed44 (before CY1 and CY2 went to 16 units), gave the results
-below.
+``make mc`` runs 100 fixed-seed mismatch samples at one corner in each
+range on the schematic netlists and prints one line a sample. Its last
+run at tt, on commit b361ba2, gave the results below.
 
 .. list-table::
    :header-rows: 1
@@ -449,28 +448,28 @@ below.
      - 32 dB range
      - 20 dB range
    * - Gain at 10 Hz
-     - 31.82 to 31.91 dB
+     - 31.82 to 31.92 dB
      - 19.71 to 19.96 dB
    * - Upper -3 dB point
-     - 214 to 385 Hz
-     - 1.0 to 3.1 kHz
+     - 249 to 511 Hz
+     - 1.12 to 1.51 kHz
    * - Lower -3 dB point
      - 1.8 to 3.6 mHz
-     - 0.7 to 0.9 mHz, except 5 samples (see below)
-   * - Supply current
-     - 58.2 to 68.5 nA
-     - 58.4 to 69.1 nA
+     - 0.8 to 2.4 mHz
+   * - Supply current at 0.5 V, 27 C
+     - 59.1 to 68.1 nA
+     - 59.2 to 68.2 nA
    * - Out of regulation
      - 1 of 100 (sample 20)
      - 1 of 100 (sample 20)
    * - A start-up record not within 5 mV by 50 ms
-     - 35 of 100
-     - 21 of 100
+     - 54 of 100
+     - 40 of 100
 
-In samples 18, 20, 22, 82 and 88 of the 20 dB range the response peaks
-by more than 3 dB between 1.5 and 3 kHz, so the lower -3 dB point reads
-1.5 to 1.7 kHz. PSRR over the specification's 20 samples at tt is 49.2 dB
-at the worst sample on this revision (``psrr``, extracted core).
+At ss (``make mc CORNER=ss``, same commit) 99 of 100 samples are out of
+regulation in each range (section 11). PSRR over the specification's 20
+samples at tt is 49.2 dB at the worst sample on this revision (``psrr``,
+extracted core).
 
 7. Crossings
 ============
@@ -661,11 +660,12 @@ from a figure above where it says so.
   --samples 20``, extracted core, commit 796ed44, whose DC path this
   revision keeps). At 0 C the off bypass of RB holds X at VA and the
   feedback tee carries about 0.1 fA, so the channel is open loop at DC
-  there. At ff all 20 samples hold (43.3 dB worst PSRR). At tt 1 sample
-  of 100 is out of regulation (``make mc``).
-- Over mismatch at tt 5 of 100 samples of the 20 dB range peaked by more
-  than 3 dB between 1.5 and 3 kHz in the last ``make mc`` run (before the
-  common-mode path's repair, whose peak is now -7.1 dB at tt).
+  there. ``make mc CORNER=ss`` finds 99 of 100 samples out of regulation
+  in each range on this revision. At ff all 20 psrr samples hold (43.3 dB
+  worst PSRR). At tt 1 sample of 100 is out of regulation (``make mc``).
+- Over mismatch at tt, about half of the samples end a start-up record
+  with the output common mode more than 5 mV off its operating point at
+  50 ms (up to 42 mV).
 - An electrode step decays with the lower pole's time constant, so X's
   common mode and the outputs take about 1/(2 pi fL) to recover: about
   50 s at tt, 30 minutes at ss (0 C) and 0.3 s at ff in the 32 dB range.

@@ -1656,3 +1656,31 @@ of stage 1's transconductance at tt and 4.8 % at ss. At ff it measures
 body carries a fifth of the input, and the NMOS's body transconductance
 is only a part of its gate's. Stage 1's gain is 25.0, 22.8 and 29.0 dB at
 tt, ss and ff in this run.
+
+8.8 Mismatch after the common-mode repair, at tt and at ss
+----------------------------------------------------------
+
+``make mc`` at tt on the circuit of note 8.6 (commit b361ba2, schematic
+netlists):
+
+- 32 dB range: gain 31.82 to 31.92 dB, fH 249 to 511 Hz, fL 1.8 to
+  3.6 mHz, supply current 59.1 to 68.1 nA. Sample 20 is out of
+  regulation. 54 samples end a start-up record with a node more than
+  5 mV off at 50 ms (worst, the output common mode 37.2 mV high).
+- 20 dB range: gain 19.71 to 19.96 dB, fH 1.12 to 1.51 kHz, fL 0.8 to
+  2.4 mHz, supply current 59.2 to 68.2 nA. Sample 20 is out of
+  regulation and none is latched. 40 samples end a record more than 5 mV
+  off (worst, the output common mode 42.4 mV high).
+
+The peaks of note 8.4 are gone: no sample of the 20 dB range has its
+lower -3 dB point above 2.4 mHz. More samples than before end a record
+with the output common mode over 5 mV off, which the start-up rows at
+the nominal corners do not show.
+
+
+``make mc CORNER=ss`` (100 fixed-seed samples at ss, schematic netlists,
+commit b361ba2) finds 99 of 100 samples out of regulation in each range,
+with no start-up records for them. The one sample in regulation ends a
+start-up record with the output common mode 22.2 mV (32 dB range) and
+20.6 mV (20 dB range) off at 50 ms. This is the open DC loop of note 8.5,
+and it stays listed until the DC path for the pair's offset is repaired.

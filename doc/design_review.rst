@@ -668,9 +668,11 @@ the table below, in the project's own numbering.
        by more than 3 dB between 1.5 and 3 kHz, so fL reads 1.5 to
        1.7 kHz (schematic netlists).
      - Serious
-     - Open: not traced yet; it waits for the common-mode path's repair
-       (T5) in the mismatch and margins work (design notes 8.4).
-     - ``make mc``: samples 18, 20, 22, 82 and 88. Listed.
+     - Not traced on its own; the common-mode path's repair of T5
+       removed it (design notes 8.4 and 8.8).
+     - ``make mc`` before the repair: samples 18, 20, 22, 82 and 88.
+       After it (commit b361ba2): fL at most 2.4 mHz in every sample of
+       the 20 dB range.
    * - D3
      - The model's two real poles do not follow the 20 dB range at ss,
        whose response stays near its -3 dB level from 0.7 to 3 kHz.

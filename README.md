@@ -101,7 +101,7 @@ at ff, where the release comes before the loops have settled. Over
 mismatch at ss the channel does not hold the pair's offset: 18 of 20
 samples are out of regulation (design notes 8.5). Both stand in
 `signoff/pending` with their figures, as do the last `make mc` run's
-results (design notes 8.4).
+results (design notes 8.8).
 
 The rows marked as the project's own are in `signoff/arlume.toml`: they
 keep cases of the design review (C2, C1, the second round's latched
