@@ -58,6 +58,9 @@ faults were caught) and `signoff run signoff/core.toml` ended SIGNOFF
 PASS. The model_fh row compares the Verilog-A model, fitted at each
 corner, with the transistors. The datasheet, `doc/datasheet.rst`, gives
 each figure with its source and the runs that this table leaves out.
+The CI run of commit 221d4db (documents, the mismatch script and a
+refactor of the stability bench after 85caf5a) gave the same figures and
+passed in 9 minutes 3 seconds.
 
 | row | limit | tt | ss | ff | netlist | met |
 |---|---|---|---|---|---|---|
