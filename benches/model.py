@@ -123,8 +123,8 @@ def psrr_deck(header, netlist):
     # Nominal devices. A perfectly matched channel turns the supply into
     # common mode alone and leaves only the solver's rounding between the
     # outputs, which measure.fit caps at SUPPLY_FLOOR rather than print an
-    # infinite figure. Neither netlist is matched that well: at tt the
-    # schematic core gives 109 dB and the drawn core extracted 55 dB.
+    # infinite figure. The drawn core extracted is not matched that well:
+    # it gives 59 dB at tt.
     sources = ("vdd  vdd 0 dc {vdd} ac {supply_ac}\n"
                "vsp  sp body dc 0 ac {0.5*signal_ac}\n"
                "vsn  sn body dc 0 ac {-0.5*signal_ac}")
@@ -338,6 +338,10 @@ def main():
         "vn_mv": 1e3 * parameters["vn"],
         "vmid_ratio": parameters["vmid_ratio"],
     }
+    bad = [name for name, value in figures.items() if not np.isfinite(value)]
+    if bad:
+        print(f"model: {', '.join(bad)} not finite", file=sys.stderr)
+        return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

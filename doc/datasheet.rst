@@ -324,7 +324,9 @@ cells from their schematics. The bench named in the last column is run by
 Three figures have no limit of their own but are given for the
 integrator. The 20 dB range's gain at 10 Hz is 19.96, 19.95 and 19.58 dB
 and its upper -3 dB point 1128, 1507 and 1061 Hz at tt, ss and ff
-(extracted core, ``channel`` with ``--at gain=0``). The differential
+(extracted core, ``channel`` with ``--at gain=0``). At tt it peaks
+0.76 dB over its midband at 631 Hz (the ``model`` bench's .ac of the
+transistors in the same CI run). The differential
 output swing, where stage 2's small-signal gain has fallen to a tenth, is
 367, 302 and 303 mV peak (the ``model`` bench's DC sweep of stage 2 inside
 the channel, extracted core). The body path adds 4.3 %,

@@ -1621,8 +1621,8 @@ Halving CVT (VT to VB) moved the peak by 0.2 dB only. With CY at 16 units
 on the extracted core the peak is -7.29, -7.24 and -18.38 dB, but the
 latched starts no longer recovered at tt and ff (at tt CMC ended 154 mV
 off after the high start, and latch_ms at ff was 53.5 ms). CY1 and CY2
-put 16 pF on VT, which the outer amplifier's 25 pA slews five times
-slower than before. CY at 10 and 12 units showed the same on the
+put 16 pF on VT, about six times the 3 pF that the outer amplifier's
+25 pA drove before. CY at 10 and 12 units showed the same on the
 extracted core (CMC 57 and 82 mV off at the end of the high start at tt).
 The outer amplifier is now four units (MOA1, MOA1B and MOA2 at
 ``mult=4``), so that the outer loop keeps its speed. With CY at 16 units
@@ -1636,7 +1636,10 @@ and the outer amplifier at four (extracted core):
 - supply: the 0.1 ms ramp 27.0, 23.8 and 37.6 ms; the 30 ms ramp 13.8
   and 20.9 ms at tt and ss, and still no value at ff (X's common mode
   9.0 mV low, VT 8.2 mV high at the end); the dip 4.5, 4.9 and 37.0 ms.
-- channel, 32 dB range: fH 274, 188 and 365 Hz.
+- channel, 32 dB range: fH 274, 188 and 365 Hz. The 20 dB range at tt
+  now peaks 0.76 dB over its midband at 631 Hz (the CI run's ``model``
+  bench, its .ac of the transistors), the cost of pm_diff falling to
+  56.7 deg.
 
 The core grows to 199,800 um2 (DRC and LVS clean). The project's own rows
 cm_loop_peak (at most -6 dB in both ranges), fh_margin (fH of the 32 dB

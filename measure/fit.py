@@ -10,9 +10,10 @@ from measure.rawfile import load
 from measure.response import band_edges
 
 # The response is fitted over the band and its skirts down to WINDOW_DB
-# under the peak, which the model's poles can follow. Further out, at ss,
-# the channel has a shelf and a peak near 3 kHz that two real poles cannot
-# give, and they would pull the fit away from the band.
+# under the peak, which the model's poles can follow. Further out the
+# channel can have a shelf and a peak near 3 kHz (at ss, design notes 8.2)
+# that two real poles cannot give, and they would pull the fit away from
+# the band.
 WINDOW_DB = 6.0
 
 # Phase error counts PHASE_WEIGHT times a log magnitude error of the same
@@ -27,9 +28,10 @@ POLE_MARGIN = 10.0
 
 # Largest RMS error a fit may leave, in the log of the response (weighted
 # as above, 0.1 is about 0.9 dB) and of the noise density (0.15 is about
-# 1.3 dB). The 20 dB range at ss, which stays within 1 dB of its -3 dB
-# level from 0.7 to 3 kHz, leaves 0.09. At ff, with the lower pole near
-# 0.5 Hz, the density below 3 Hz falls about as 1/f and leaves 0.13.
+# 1.3 dB). Before CY1 and CY2 went to 16 units the 20 dB range at ss,
+# then within 1 dB of its -3 dB level from 0.7 to 3 kHz, left 0.09, and
+# the noise at ff, falling about as 1/f below 3 Hz, 0.13. Since then the
+# worst are 0.06 (20 dB range, tt) and 0.05 (noise, ff).
 RESPONSE_BOUND = 0.1
 NOISE_BOUND    = 0.15
 

@@ -15,7 +15,7 @@ DECK = Path(__file__).parent / "cases" / "rc.sp"
 RC   = 1e3 * 100e-9
 
 
-@pytest.fixture(scope="session")
+@pytest.fixture(scope="module")
 def raw(tmp_path_factory):
     """The two raw files of the RC deck, written by ngspice for this run."""
     folder = tmp_path_factory.mktemp("rc")

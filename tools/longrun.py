@@ -29,8 +29,8 @@ HARMONICS = [TONE * order for order in range(2, 21)]
 SETTLE    = 1.0
 SPAN      = 3.0
 
-# The model's poles filter the 1 us ripple edges: at tt with the hand-written
-# card, 2 us and 8 us moved the spur by under 0.01 dB against 4 us.
+# The model's poles filter the 1 us ripple edges: at tt with a trial card of
+# typical values, 2 us and 8 us moved the spur by under 0.01 dB against 4 us.
 STEP      = 4e-6
 
 RECORDS = {"fitted": "longrun.raw", "floor": "longrun_floor.raw"}
