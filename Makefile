@@ -66,8 +66,8 @@ gmin: netlists core
 # passives against the transistors as well. Each run's folder is under
 # build/crossings; the last lines of each give its rows.
 XCONFIG    := crossings/crossings.toml
-XLOW       := ss_cold_low,ff_hot_low
-XALL       := ss_cold_low,ff_hot_low,ss_rc_low,ff_rc_high
+XLOW       := ss_cold_low,ff_hot_low,tt_cold_low,ff_cold_low
+XALL       := ss_cold_low,ff_hot_low,tt_cold_low,ff_cold_low,ss_rc_low,ff_rc_high
 crossings: netlists core
 	$(SIGNOFF) extract $(CONFIG) core
 	@status=0; \

@@ -23,6 +23,8 @@ voltage is fed forward to the pair's gates, and a slow outer loop trims
 the NMOS through a second gate so that the stage's output common mode
 holds. The second stage is a fully differential common-source stage with
 Miller compensation and a continuous-time common-mode feedback amplifier.
+Its nulling devices are biased from replica diodes on the outputs, so the
+differential loop keeps its phase margin over supply and temperature.
 Stacked MOS pseudo-resistors give the DC paths. A start-up circuit that
 follows the rail's level holds the slow nodes for about 30 ms after the
 rail comes up, and again after a dip.
@@ -113,12 +115,10 @@ resistance and capacitance, 70 C, 0.55 V).
 
 The table below gives every row of the specification and the project's
 own rows with the figure at each corner. Unless a row says otherwise, the
-figures come from the CI run of commit 85caf5a (``.ci/run`` on a fresh
-clone with an empty HOME, which runs ``signoff run signoff/arlume.toml``;
-the later commits change documents only) on the extracted core: the drawn core
-extracted by Magic (capacitance only) inside the channel, with the other
-cells from their schematics. The bench named in the last column is run by
-``signoff sim signoff/arlume.toml BENCH --corner tt,ss,ff``.
+figures come from ``signoff sim signoff/arlume.toml BENCH --corner
+tt,ss,ff`` on the extracted core: the drawn core extracted by Magic
+(capacitance only) inside the channel, with the other cells from their
+schematics. The last column names the bench.
 
 .. list-table::
    :header-rows: 1
@@ -133,65 +133,72 @@ cells from their schematics. The bench named in the last column is run by
      - Bench
    * - Gain error in a transient through the electrodes with ripple, 20 / 32 dB range, typical corner (function_tt)
      - at most 1 dB
-     - 0.019 / 0.074 dB
+     - 0.036 / 0.085 dB
      - typical only
      - typical only
      - extracted core
      - function
    * - Gain error as above at every corner (function)
      - at most 1 dB
-     - 0.019 / 0.074 dB
-     - 0.034 / 0.146 dB
-     - 0.42 / 0.26 dB
+     - 0.036 / 0.085 dB
+     - 0.051 / 0.166 dB
+     - 0.41 / 0.26 dB
      - extracted core
      - function
    * - Midband gain at 10 Hz, 32 dB range (gain_hi)
      - 31 to 33 dB
      - 31.91 dB
-     - 31.85 dB
+     - 31.84 dB
      - 31.78 dB
      - extracted core
      - channel
    * - Upper -3 dB point, 32 dB range (fh_hi)
      - at least 150 Hz
-     - 274 Hz
-     - 188 Hz
-     - 365 Hz
+     - 258 Hz
+     - 199 Hz
+     - 332 Hz
      - extracted core
      - channel
    * - Upper -3 dB point, 32 dB range, with margin (fh_margin, own)
      - at least 165 Hz
-     - 274 Hz
-     - 188 Hz
-     - 365 Hz
+     - 258 Hz
+     - 199 Hz
+     - 332 Hz
      - extracted core
      - channel
    * - Lower -3 dB point, 32 dB range (fl_hi)
      - at most 1 Hz
      - 3.3 mHz
-     - 0.093 mHz
+     - 0.10 mHz
      - 0.49 Hz
      - extracted core
      - channel
    * - Lower -3 dB point, 20 dB range (fl_lo)
      - at most 1 Hz
-     - 1.0 mHz
-     - 0.024 mHz
+     - 0.88 mHz
+     - 0.026 mHz
      - 0.15 Hz
      - extracted core
      - channel
    * - Phase margin, differential loop, 20 dB range (pm_diff)
      - at least 45 deg
-     - 56.7 deg
-     - 67.8 deg
-     - 65.6 deg
+     - 61.7 deg
+     - 69.2 deg
+     - 74.4 deg
+     - extracted core
+     - stab
+   * - Phase margin as above at 0 C and 0.45 V (pm_diff_cold_low, own)
+     - at least 45 deg
+     - 63.0 deg
+     - the ss corner itself
+     - 60.6 deg (low R and C)
      - extracted core
      - stab
    * - Phase margin, CMFB loop (pm_cmfb)
      - at least 45 deg
-     - 89.2 deg
-     - 78.8 deg
-     - 90.4 deg
+     - 81.2 deg
+     - 81.2 deg
+     - 90.3 deg
      - extracted core
      - stab
    * - Phase margin, outer common-mode loop (pm_outer_cm)
@@ -203,79 +210,79 @@ cells from their schematics. The bench named in the last column is run by
      - stab
    * - Phase margin, replica-bias loop (pm_replica)
      - at least 45 deg
-     - 95.2 deg
-     - 101.3 deg
-     - 89.6 deg
+     - 94.8 deg
+     - 101.1 deg
+     - 89.4 deg
      - extracted core
      - stab
    * - Peak of the common-mode loop, 20 / 32 dB range (cm_loop_peak, own)
      - at most -6 dB
-     - -7.09 / -17.06 dB
-     - -7.10 / -16.73 dB
-     - -18.21 / -29.31 dB
+     - -7.34 / -17.39 dB
+     - -6.77 / -16.32 dB
+     - -17.63 / -27.80 dB
      - extracted core
      - stab
    * - Start-up after a 1 ms ramp (startup)
      - at most 50 ms
-     - 28.4 ms
+     - 28.5 ms
      - 22.5 ms
-     - 35.5 ms
+     - 35.1 ms
      - extracted core
      - startup
    * - Input-referred noise, 1 to 150 Hz, 32 dB range, estimate from .noise (noise_hi; stretch at most 25 uVrms)
      - at most 40 uVrms
      - 9.53 uVrms
-     - 9.43 uVrms
-     - 18.81 uVrms
+     - 9.42 uVrms
+     - 18.82 uVrms
      - extracted core
      - noise
    * - Input-referred PSRR at 100 Hz, worst of 20 mismatch samples, 32 dB range (psrr_hi)
      - at least 35 dB
-     - 49.2 dB
+     - 49.1 dB
      - typical only
      - typical only
      - extracted core
      - psrr
    * - THD, 5 mV peak at 10 Hz, 32 dB range (thd_hi, stretch)
      - under 1 %
-     - 0.17 %
+     - 0.073 %
      - typical only
      - typical only
      - extracted core
      - thd
    * - Supply current with IREF at 0.5 V, 27 C, 32 dB range (idd_hi)
      - at most 100 nA
-     - 63.4 nA
-     - 64.9 nA
-     - 64.9 nA
+     - 63.5 nA
+     - 65.1 nA
+     - 65.0 nA
      - extracted core
      - idd
    * - Supply current with IREF at 0.5 V, 27 C, 20 dB range (idd_lo)
      - at most 100 nA
-     - 63.4 nA
-     - 65.0 nA
-     - 64.7 nA
+     - 63.6 nA
+     - 65.2 nA
+     - 64.9 nA
      - extracted core
      - idd
    * - Supply current with IREF at the corner's own supply and temperature, 20 / 32 dB range (idd_corner, own)
      - at most 85 nA
-     - 63.4 / 63.4 nA
-     - 54.6 / 55.7 nA
-     - 84.3 / 84.0 nA
+     - 63.6 / 63.5 nA
+     - 54.7 / 55.8 nA
+     - 84.4 / 84.1 nA
      - extracted core
      - idd
    * - Model's upper -3 dB point against the transistors, 32 dB range (model_fh)
      - at most 15 %
-     - 0.01 %
-     - 1.9 %
-     - 3.8 %
+     - 0.29 %
+     - 0.39 %
+     - 0.11 %
      - model against extracted core
      - model
    * - X within VA at the operating point, worst range (x_at_va, own)
      - at most 5 mV
      - 0.40 mV
-     - 0.0049 mV
-     - 1.87 mV
+     - 0.0039 mV
+     - 1.86 mV
      - extracted core
      - channel
    * - X's common mode settled after a 1 ms ramp (x_settle, own)
@@ -287,29 +294,29 @@ cells from their schematics. The bench named in the last column is run by
      - startup
    * - Recovery from the latched states (latch, own)
      - at most 50 ms
-     - 43.3 ms
-     - 43.5 ms
+     - 43.4 ms
+     - 44.6 ms
      - 38.0 ms
      - extracted core
      - startup
    * - Settled after a 0.1 ms ramp (ramp_fast, own)
      - at most 50 ms
      - 27.0 ms
-     - 23.8 ms
+     - 24.0 ms
      - 37.6 ms
      - extracted core
      - supply
    * - Settled after a 30 ms ramp (ramp_slow, own)
      - at most 50 ms
      - 13.8 ms
-     - 20.9 ms
+     - 16.6 ms
      - no value
      - extracted core
      - supply
    * - Settled after the rail dips to 0.2 V for 2 ms (dip, own)
      - at most 50 ms
-     - 4.5 ms
-     - 4.9 ms
+     - 4.4 ms
+     - 4.8 ms
      - 37.0 ms
      - extracted core
      - supply
@@ -322,15 +329,15 @@ cells from their schematics. The bench named in the last column is run by
      - core_body (signoff/core.toml)
 
 Three figures have no limit of their own but are given for the
-integrator. The 20 dB range's gain at 10 Hz is 19.96, 19.95 and 19.58 dB
-and its upper -3 dB point 1128, 1507 and 1061 Hz at tt, ss and ff
+integrator. The 20 dB range's gain at 10 Hz is 19.96, 19.95 and 19.59 dB
+and its upper -3 dB point 1336, 1149 and 1051 Hz at tt, ss and ff
 (extracted core, ``channel`` with ``--at gain=0``). At tt it peaks
-0.76 dB over its midband at 631 Hz (the ``model`` bench's .ac of the
-transistors in the same CI run). The differential
+0.16 dB over its midband at 562 Hz (the ``model`` bench's .ac of the
+transistors). The differential
 output swing, where stage 2's small-signal gain has fallen to a tenth, is
-367, 302 and 303 mV peak (the ``model`` bench's DC sweep of stage 2 inside
-the channel, extracted core). The body path adds 4.3 %,
-4.8 % and -1.1 % of stage 1's transconductance at tt, ss and ff
+367, 305 and 303 mV peak (the ``model`` bench's DC sweep of stage 2 inside
+the channel, extracted core). The body path adds 4.2 %,
+4.7 % and -1.0 % of stage 1's transconductance at tt, ss and ff
 (``signoff sim signoff/arlume.toml body --at gain=1``, extracted core):
 X reaches each NMOS body at about a fifth, through CB against CW.
 
@@ -351,7 +358,8 @@ transistors at that corner (the channel's .ac in both ranges, its .noise
 and PSRR, its operating point, and a DC sweep of stage 2 for the swing),
 writes them as the card ``arlume_fit`` into its run folder, compiles the
 model and compares its .ac with the transistors'. The fitted parameters
-of the CI run are listed below.
+are listed below (``signoff sim signoff/arlume.toml model --corner
+tt,ss,ff``).
 
 .. list-table::
    :header-rows: 1
@@ -363,56 +371,56 @@ of the CI run are listed below.
      - ff
    * - Midband gain, 32 dB range (a_hi)
      - 31.92 dB
-     - 31.85 dB
-     - 31.83 dB
+     - 31.84 dB
+     - 31.79 dB
    * - Lower pole, 32 dB range (fl_hi)
      - 3.33 mHz
-     - 0.092 mHz
-     - 0.496 Hz
+     - 0.100 mHz
+     - 0.491 Hz
    * - Upper pole, 32 dB range (fh_hi)
-     - 298.6 Hz
-     - 192.5 Hz
-     - 545.5 Hz
+     - 265.5 Hz
+     - 201.1 Hz
+     - 381.3 Hz
    * - Second pole, 32 dB range (fp2_hi)
-     - 963 Hz
-     - 1 MHz (bound)
-     - 545.5 Hz
+     - 1697 Hz
+     - 2997 Hz
+     - 902 Hz
    * - Midband gain, 20 dB range (a_lo)
-     - 20.10 dB
-     - 19.98 dB
-     - 19.74 dB
+     - 20.07 dB
+     - 19.99 dB
+     - 19.64 dB
    * - Lower pole, 20 dB range (fl_lo)
-     - 0.876 mHz
-     - 0.024 mHz
-     - 0.155 Hz
+     - 0.869 mHz
+     - 0.026 mHz
+     - 0.151 Hz
    * - Upper pole, 20 dB range (fh_lo)
-     - 1890 Hz
-     - 1991 Hz
-     - 1524 Hz
+     - 1927 Hz
+     - 1611 Hz
+     - 1531 Hz
    * - Second pole, 20 dB range (fp2_lo)
-     - 1890 Hz
-     - 1991 Hz
-     - 1524 Hz
+     - 1927 Hz
+     - 1611 Hz
+     - 1531 Hz
    * - White noise density, input-referred (en_white)
      - 689 nV/rtHz
      - 701 nV/rtHz
      - 462 nV/rtHz
    * - Flicker noise density at 1 Hz, input-referred (en_flicker)
      - 1898 nV/rtHz
-     - 1756 nV/rtHz
+     - 1757 nV/rtHz
      - 7619 nV/rtHz
    * - PSRR, input-referred, nominal devices (psrr_db)
      - 59.2 dB
-     - 61.4 dB
-     - 61.5 dB
+     - 60.2 dB
+     - 61.6 dB
    * - Output swing, differential peak (swing)
      - 387 mV
-     - 318 mV
-     - 320 mV
+     - 321 mV
+     - 319 mV
    * - Supply current without IREF, at the corner's supply and temperature (idd)
-     - 53.2 nA
-     - 47.1 nA
-     - 74.2 nA
+     - 53.4 nA
+     - 47.3 nA
+     - 74.3 nA
    * - IREF pin voltage (vn)
      - 239.5 mV
      - 292.2 mV
@@ -426,13 +434,13 @@ The model's swing is the measured swing divided by the square root of
 0.9, so that its tanh limit also drops the gain to a tenth at the
 measured output. The model's supply current is that of the operating
 point without ripple. The idd rows average the current over a transient
-with the ripple, which reads 4.9 nA more at tt (63.4 nA with IREF, against
-53.2 nA plus the 5.25 nA of the IREF branch).
+with the ripple, which reads 4.9 nA more at tt (63.5 nA with IREF, against
+53.4 nA plus the 5.25 nA of the IREF branch).
 
-The model's upper -3 dB point in the 32 dB range is within 0.01, 1.9 and
-3.8 % of the transistors' at tt, ss and ff (the model_fh row). In the
+The model's upper -3 dB point in the 32 dB range is within 0.29, 0.39 and
+0.11 % of the transistors' at tt, ss and ff (the model_fh row). In the
 20 dB range its fitted poles, two equal ones at each corner, put the
-upper -3 dB point at 1217, 1281 and 981 Hz against 1128, 1507 and 1061 Hz
+upper -3 dB point at 1238, 1035 and 984 Hz against 1336, 1149 and 1051 Hz
 on the transistors (computed from the fitted poles, not simulated).
 
 6. Mismatch
@@ -470,69 +478,90 @@ run at tt, on commit b361ba2, gave the results below.
 
 At ss (``make mc CORNER=ss``, same commit) 99 of 100 samples are out of
 regulation in each range (section 11). PSRR over the specification's 20
-samples at tt is 49.2 dB at the worst sample on this revision (``psrr``,
-extracted core).
+samples at tt is 49.1 dB at the worst sample (``psrr``, extracted core).
 
 7. Crossings
 ============
 
 The locked corners move the transistors, supply, temperature and passives
 together. ``make crossings`` runs the shortest benches at corners that
-cross them (``crossings/crossings.toml``): slow transistors at 0 C and
-fast ones at 70 C, both at 0.45 V with typical passives, and the
-transistors' extremes against the opposite passives. Its last run, on
-commit b361ba2 (extracted core), gave the figures below. Every row is met
-at each crossing; the command still exits 1 because ``signoff sim``
-judges the gain_hi row on the 20 dB range's runs as well.
+cross them (``crossings/crossings.toml``), all at 0.45 V unless named:
+slow transistors at 0 C and fast ones at 70 C with typical passives,
+typical transistors at 0 C with typical passives and fast ones at 0 C
+with their low passives (where VDD less VMID is least), and the
+transistors' extremes against the opposite passives. Its last run, on the
+extracted core, gave the figures below. Every row is met at each
+crossing; the command still exits 1 because ``signoff sim`` judges the
+gain_hi row on the 20 dB range's runs as well. The row pm_diff_cold_low
+holds the differential loop at the two cold crossings of typical and fast
+transistors in CI.
+
+The first table gives the channel bench in both ranges.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 28 24 24 24
 
-   * - Figure
-     - ss, 0 C, 0.45 V
-     - ff, 70 C, 0.45 V
-     - ss, low R and C
-     - ff, 0.55 V, high R and C
-   * - Gain, 32 dB range
-     - 31.85 dB
-     - 31.37 dB
-     - 31.85 dB
-     - 31.78 dB
-   * - Upper -3 dB point, 32 dB range
-     - 212 Hz
-     - 255 Hz
-     - 239 Hz
-     - 289 Hz
-   * - Lower -3 dB point, 32 / 20 dB range
-     - 0.10 / 0.027 mHz
-     - 0.59 / 0.18 Hz
-     - 0.12 / 0.031 mHz
+   * - Crossing
+     - Gain and fH, 32 dB range
+     - fL, 32 / 20 dB range
+     - Gain and peak over it, 20 dB range
+   * - ss, 0 C
+     - 31.84 dB, 223 Hz
+     - 0.11 / 0.030 mHz
+     - 19.95 dB, none
+   * - ff, 70 C
+     - 31.37 dB, 246 Hz
+     - 0.59 / 0.17 Hz
+     - 19.74 dB, 0.12 dB
+   * - tt, 0 C
+     - 31.86 dB, 233 Hz
+     - 0.23 / 0.059 mHz
+     - 19.96 dB, none
+   * - ff, 0 C, low R and C
+     - 31.86 dB, 269 Hz
+     - 7.9 / 2.1 mHz
+     - 19.96 dB, 0.13 dB
+   * - ss, 0 C, low R and C
+     - 31.84 dB, 253 Hz
+     - 0.13 / 0.034 mHz
+     - 19.95 dB, none
+   * - ff, 70 C, 0.55 V, high R and C
+     - 31.78 dB, 260 Hz
      - 0.38 / 0.12 Hz
-   * - Gain, 20 dB range
-     - 19.95 dB
-     - 19.74 dB
-     - 19.95 dB
-     - 19.59 dB
-   * - Phase margins: differential, CMFB, outer, replica
-     - 67, 79, 97, 101 deg
-     - 61, 89, 90, 90 deg
-     - not run
-     - not run
-   * - Peak of the common-mode loop, 20 dB range
-     - -7.2 dB
-     - -15.2 dB
-     - not run
-     - not run
-   * - Supply current, 20 dB range, at 0.5 V and 27 C / at the crossing's
-       own supply and temperature
-     - 64.9 / 54.4 nA
-     - 64.8 / 72.4 nA
-     - not run
-     - not run
+     - 19.59 dB, none
 
-The gmin sensitivity run (gmin ten times lower) moves fL by 0.31 % and X
-by 0.05 mV at the slow crossing, and by less at the fast one.
+The second table gives the stability and supply current benches in the
+20 dB range at the crossings of the transistors alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 16 28
+
+   * - Crossing
+     - Phase margins: differential, CMFB, outer, replica
+     - Peak of the common-mode loop
+     - Supply current at 0.5 V and 27 C / at the crossing's own
+   * - ss, 0 C
+     - 68, 81, 97, 101 deg
+     - -6.9 dB
+     - 65.1 / 54.6 nA
+   * - ff, 70 C
+     - 64, 89, 90, 90 deg
+     - -14.5 dB
+     - 65.0 / 72.6 nA
+   * - tt, 0 C
+     - 63, 80, 90, 100 deg
+     - -6.7 dB
+     - 63.6 / 59.6 nA
+   * - ff, 0 C, low R and C
+     - 61, 79, 90, 95 deg
+     - -7.2 dB
+     - 64.9 / 59.8 nA
+
+The gmin sensitivity run (gmin ten times lower) moves fL by 0.82 % and X
+by 0.05 mV at the slow crossing, and by at most 0.05 % and 0.33 mV at the
+other three.
 
 8. Supply ripple over a long record
 ===================================
@@ -560,52 +589,52 @@ signal's gain, with the fitted PSRR and with PSRR at the specification's
    * - tt
      - 59.2 dB (fitted)
      - 31.89 dB
-     - 2.76 uVpk
-     - -51.2 dB
+     - 3.08 uVpk
+     - -50.2 dB
      - 3 kHz
-     - 0.14 uVpk
+     - 0.20 uVpk
    * - tt
      - 35 dB (floor)
-     - 31.89 dB
-     - 44.8 uVpk
-     - -27.0 dB
+     - 31.88 dB
+     - 50.0 uVpk
+     - -26.0 dB
      - 3 kHz
-     - 2.28 uVpk
+     - 3.27 uVpk
    * - ss
-     - 61.4 dB (fitted)
-     - 31.81 dB
-     - 2.05 uVpk
-     - -53.7 dB
-     - 3 kHz
-     - 0.23 uVpk
-   * - ss
-     - 35 dB (floor)
+     - 60.2 dB (fitted)
      - 31.80 dB
-     - 42.7 uVpk
-     - -27.4 dB
+     - 2.31 uVpk
+     - -52.7 dB
      - 3 kHz
-     - 4.82 uVpk
-   * - ff
-     - 61.5 dB (fitted)
-     - 31.79 dB
-     - 2.44 uVpk
-     - -52.2 dB
-     - 3 kHz
-     - 0.11 uVpk
-   * - ff
+     - 0.20 uVpk
+   * - ss
      - 35 dB (floor)
      - 31.79 dB
-     - 51.8 uVpk
-     - -25.7 dB
+     - 42.2 uVpk
+     - -27.5 dB
      - 3 kHz
-     - 2.41 uVpk
+     - 3.56 uVpk
+   * - ff
+     - 61.6 dB (fitted)
+     - 31.74 dB
+     - 2.54 uVpk
+     - -51.9 dB
+     - 3 kHz
+     - 0.13 uVpk
+   * - ff
+     - 35 dB (floor)
+     - 31.74 dB
+     - 53.9 uVpk
+     - -25.4 dB
+     - 3 kHz
+     - 2.73 uVpk
 
 These figures come from the model (``make longrun``, each corner's card
 fitted on the extracted core; about 25 s of ngspice a corner). The
 model's noise sources are silent in a transient, so the record holds the
 ripple and the signal only. The fitted
 PSRR is that of the nominal channel with the extracted core. Over mismatch
-the transistors' PSRR at 100 Hz falls to 49.2 dB at tt, between the two
+the transistors' PSRR at 100 Hz falls to 49.1 dB at tt, between the two
 records.
 
 9. Typical curves
@@ -670,13 +699,21 @@ from a figure above where it says so.
   50 ms (up to 42 mV).
 - An electrode step decays with the lower pole's time constant, so X's
   common mode and the outputs take about 1/(2 pi fL) to recover: about
-  50 s at tt, 30 minutes at ss (0 C) and 0.3 s at ff in the 32 dB range.
+  50 s at tt, 27 minutes at ss (0 C) and 0.3 s at ff in the 32 dB range.
   This is derived from fL; no transient of an electrode step was run.
 - On a 30 ms supply ramp at ff the hold is released before the loops
-  have settled, and X's common mode is still 9.0 mV under its operating
+  have settled, and X's common mode is still 8.9 mV under its operating
   point 60 ms after the rail is up.
-- The supply current at ff, 70 C and 0.55 V is 84.3 nA, close to the
+- The supply current at ff, 70 C and 0.55 V is 84.4 nA, close to the
   85 nA that the project holds it to.
+- With slow transistors at 70 C the output common mode rests 37 to 40 mV
+  over VMID in the 20 dB range at every supply, because the CMFB holds its
+  sense node at VMID while the outputs sit higher (``signoff sim
+  signoff/arlume.toml stab --corner ss --at gain=0 --at vdd=0.45,0.5,0.55
+  --at temp=70``, extracted core, which gives no margins there). With slow transistors at
+  0 C and 0.55 V the bench finds no operating point. A copy of each deck
+  with a wider window or looser tolerances gives pm_diff of 71 to 84 deg
+  and 67 deg there.
 - The noise figures are estimates from .noise; ngspice has no noise in
   transient analysis.
 - The model follows the 32 dB range closely. Its noise, PSRR, swing and

@@ -1687,3 +1687,87 @@ with no start-up records for them. The one sample in regulation ends a
 start-up record with the output common mode 22.2 mV (32 dB range) and
 20.6 mV (20 dB range) off at 50 ms. This is the open DC loop of note 8.5,
 and it stays listed until the DC path for the pair's offset is repaired.
+
+8.9 Stage 2's nulling resistance over supply and temperature
+------------------------------------------------------------
+
+``signoff sim signoff/arlume.toml stab --corner tt,ff --at gain=0 --at
+vdd=0.45 --at temp=0`` (extracted core) gave pm_diff 47.2 deg with
+typical transistors and 29.7 deg with fast ones, against the
+specification's 45 deg. ``channel`` at the same points read a peak of
+3.1 and 6.1 dB over the 10 Hz gain near 1.3 and 1.4 kHz in the 20 dB
+range, so its lower -3 dB point read 762 and 1024 Hz. No bench had put
+typical or fast transistors cold at the low supply. The operating point
+of the ff deck, printed device by device:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node or device
+     - ff, 0 C, 0.45 V
+     - tt, 0 C, 0.45 V
+   * - VMID, as a share of VDD
+     - 261 mV, 0.58
+     - 235 mV, 0.52
+   * - MZ1: Vgs, Vth (source at the output)
+     - 189 mV, 534 mV
+     - 214 mV, 551 mV
+   * - MZ1: resistance from its gds
+     - 126 MOhm
+     - 94 MOhm
+   * - MN3: current, gm
+     - 7.1 nA, 235 nS
+     - 7.8 nA, 256 nS
+
+The nulling NMOS (``W = 21``, ``L = 1``, gate on VDD) has VDD less VMID
+as its drive, least where VMID sits high (fast devices) at the low
+supply and cold. A one-off deck of the vmid cell and that device alone
+gave 2.0 MOhm (ss, 70 C, 0.55 V) to 129 MOhm (ff, 0 C, 0.45 V) over the
+27 crossings of tt, ss and ff with 0.45, 0.5 and 0.55 V and 0, 27 and
+70 C. Ideal resistors in place of MZ1 and MZ2 on a copy (a diagnosis,
+not kept) bound the window: with 5, 10, 20, 35 and 60 MOhm the worst
+pm_diff over those crossings was 47.6, 49.7, 53.5, 57.0 and 52.9 deg,
+and pm_cmfb stayed over 67 deg.
+
+Attempt 1: each MZ biased from a replica, a diode-connected LVT NMOS
+(``W = 60``, ``L = 0.5``) with its source on the output, fed by one of
+MP3's units (0.5 nA), and MZ at 1.8 times its width. MZ's resistance is
+then about UT over 1.8 times the unit's current, whatever its threshold.
+The one-off deck gave 28 to 51 MOhm, and ``stab`` pm_diff 56.8 to
+86.7 deg over the crossings. But ``channel`` at ss read 31.68 dB in the
+32 dB range (31.85 before) and ``function`` at ss 0.32 dB: at the cold,
+low supply the replica's gate sits 40 mV under VDD, the unit drops into
+triode, and through the diode it loads the output with 4.6 nS against
+stage 2's own 3.7 nS. Not kept.
+
+Attempt 2, taken: a 75 pA copy of the load current from two stacked
+PMOS of ``L = 20`` on CMC, a diode of one finger (``W = 18``,
+``L = 0.5``) and MZ of twelve such fingers. The load on the output falls
+with the current, and more than in proportion because the diode's Vgs
+falls too: at most 0.48 nS, at the cold, low supply (one-off deck). MZ
+reads 25 to 42 MOhm over the 27 crossings in that deck, and 31 to
+42 MOhm in the channel's operating points (32.5 MOhm at tt). ``stab``
+over the crossings (extracted core): pm_diff 57.0 deg (ff, 27 C, 0.55 V)
+to 86.2 deg (tt, 70 C, 0.55 V), 60.6 deg at ff and 63.0 deg at tt at
+0 C and 0.45 V; pm_cmfb 78.6 to 90.3 deg. At the three corners
+(``--corner tt,ss,ff``): pm_diff 61.7, 69.2 and 74.4 deg, pm_cmfb 81.2,
+81.2 and 90.3 deg, cm_loop_peak -7.34, -6.77 and -17.63 dB (20 dB range)
+and -17.39, -16.32 and -27.80 dB (32 dB range). ``channel`` in the
+32 dB range: 31.91, 31.84 and 31.78 dB, fH 258, 199 and 332 Hz; in the
+20 dB range at 0 C and 0.45 V the peak is 0 and 0.13 dB (tt, ff) and the
+lower -3 dB point 0.06 and 2.1 mHz. ``function`` 0.085 and 0.036 dB at tt
+(32 and 20 dB ranges), 0.17 and 0.05 dB at ss, 0.26 and 0.41 dB at ff.
+The supply current grows by the two copies, 0.15 nA (idd_corner 84.4 nA
+at ff, 70 C, 0.55 V). The row pm_diff_cold_low of ``signoff/arlume.toml``
+holds the two new crossings in CI.
+
+Two crossings of ss transistors give the stability bench no value, on
+the old stage 2 as on the new one, and stand in ``signoff/pending``. At
+70 C, at each supply, the output common mode rests 37 to 40 mV over
+VMID in the 20 dB range (the bench's window is 30 mV): the CMFB holds
+its sense node CM at VMID (229.0 against 229.7 mV at 0.45 V) while the
+outputs sit at 267.4 mV, so some current crosses the sense
+pseudo-resistors; it was not traced. With the window at 60 mV on copies
+of the decks pm_diff is 71.2, 76.6 and 84.0 deg. At 0 C and 0.55 V
+Newton, gmin and source stepping find no operating point; with vntol
+1e-2 and reltol 5e-3 on a copy pm_diff is 67.1 deg.

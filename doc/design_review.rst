@@ -687,3 +687,25 @@ the table below, in the project's own numbering.
      - Minor
      - The mismatch script reads the targets first (review T1).
      - ``make mc SAMPLES=2`` in a fresh clone, then ``make mc``.
+
+9. Found at the crossings after the third round
+===============================================
+
+Typical and fast transistors at 0 C and 0.45 V, a crossing that no run
+had covered, brought up the case in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run and result
+   * - X1
+     - pm_diff 29.7 deg at ff, 0 C, 0.45 V, where the nulling NMOS's
+       drive (VDD less VMID) is least.
+     - Fatal
+     - Replica-biased MZ (design notes 8.9); row pm_diff_cold_low.
+     - ``sim stab``: 57.0 deg worst of 23 crossings.

@@ -64,37 +64,38 @@ passed in 9 minutes 3 seconds.
 
 | row | limit | tt | ss | ff | netlist | met |
 |---|---|---|---|---|---|---|
-| function_tt, gain error (20 / 32 dB range) | at most 1 dB | 0.019 / 0.074 dB | | | extracted core | yes |
-| function, gain error (20 / 32 dB range) | at most 1 dB | 0.019 / 0.074 dB | 0.034 / 0.15 dB | 0.42 / 0.26 dB | extracted core | yes |
-| gain_hi, 32 dB range at 10 Hz | 31 to 33 dB | 31.91 dB | 31.85 dB | 31.78 dB | extracted core | yes |
-| fh_hi, upper -3 dB point | at least 150 Hz | 274 Hz | 188 Hz | 365 Hz | extracted core | yes |
-| fl_hi, lower -3 dB point, 32 dB range | at most 1 Hz | 0.0033 Hz | 0.000093 Hz | 0.49 Hz | extracted core | yes |
-| fl_lo, lower -3 dB point, 20 dB range | at most 1 Hz | 0.0010 Hz | 0.000024 Hz | 0.15 Hz | extracted core | yes |
-| pm_diff, differential loop, 20 dB range | at least 45 deg | 56.7 deg | 67.8 deg | 65.6 deg | extracted core | yes |
-| pm_cmfb, CMFB loop | at least 45 deg | 89.2 deg | 78.8 deg | 90.4 deg | extracted core | yes |
+| function_tt, gain error (20 / 32 dB range) | at most 1 dB | 0.036 / 0.085 dB | | | extracted core | yes |
+| function, gain error (20 / 32 dB range) | at most 1 dB | 0.036 / 0.085 dB | 0.051 / 0.17 dB | 0.41 / 0.26 dB | extracted core | yes |
+| gain_hi, 32 dB range at 10 Hz | 31 to 33 dB | 31.91 dB | 31.84 dB | 31.78 dB | extracted core | yes |
+| fh_hi, upper -3 dB point | at least 150 Hz | 258 Hz | 199 Hz | 332 Hz | extracted core | yes |
+| fl_hi, lower -3 dB point, 32 dB range | at most 1 Hz | 0.0033 Hz | 0.00010 Hz | 0.49 Hz | extracted core | yes |
+| fl_lo, lower -3 dB point, 20 dB range | at most 1 Hz | 0.00088 Hz | 0.000026 Hz | 0.15 Hz | extracted core | yes |
+| pm_diff, differential loop, 20 dB range | at least 45 deg | 61.7 deg | 69.2 deg | 74.4 deg | extracted core | yes |
+| pm_diff_cold_low, the same at 0 C and 0.45 V (project's own) | at least 45 deg | 63.0 deg | | 60.6 deg | extracted core | yes |
+| pm_cmfb, CMFB loop | at least 45 deg | 81.2 deg | 81.2 deg | 90.3 deg | extracted core | yes |
 | pm_outer_cm, outer CM loop | at least 45 deg | 90.0 deg | 97.6 deg | 88.5 deg | extracted core | yes |
-| pm_replica, replica-bias loop | at least 45 deg | 95.2 deg | 101.3 deg | 89.6 deg | extracted core | yes |
-| startup, after a 1 ms ramp | at most 50 ms | 28.4 ms | 22.5 ms | 35.5 ms | extracted core | yes |
+| pm_replica, replica-bias loop | at least 45 deg | 94.8 deg | 101.1 deg | 89.4 deg | extracted core | yes |
+| startup, after a 1 ms ramp | at most 50 ms | 28.5 ms | 22.5 ms | 35.1 ms | extracted core | yes |
 | noise_hi, 1 to 150 Hz, input-referred | at most 40 uVrms | 9.5 uVrms | 9.4 uVrms | 18.8 uVrms | extracted core | yes |
-| psrr_hi at 100 Hz, worst of 20 samples | at least 35 dB | 49.2 dB | | | extracted core | yes |
-| idd_hi at 0.5 V, 27 C | at most 100 nA | 63.4 nA | 64.9 nA | 64.9 nA | extracted core | yes |
-| idd_lo at 0.5 V, 27 C | at most 100 nA | 63.4 nA | 65.0 nA | 64.7 nA | extracted core | yes |
-| model_fh, model's fH against the transistors | at most 15% | 0.01% | 1.9% | 3.8% | model against extracted core | yes |
+| psrr_hi at 100 Hz, worst of 20 samples | at least 35 dB | 49.1 dB | | | extracted core | yes |
+| idd_hi at 0.5 V, 27 C | at most 100 nA | 63.5 nA | 65.1 nA | 65.0 nA | extracted core | yes |
+| idd_lo at 0.5 V, 27 C | at most 100 nA | 63.6 nA | 65.2 nA | 64.9 nA | extracted core | yes |
+| model_fh, model's fH against the transistors | at most 15% | 0.29% | 0.39% | 0.11% | model against extracted core | yes |
 | noise_hi_stretch (stretch) | at most 25 uVrms | 9.5 uVrms | 9.4 uVrms | 18.8 uVrms | extracted core | yes |
-| thd_hi, 5 mVpk at 10 Hz (stretch) | under 1% | 0.17% | | | extracted core | yes |
-| x_at_va, X against VA at the operating point (project's own) | at most 5 mV | 0.40 mV | 0.0049 mV | 1.87 mV | extracted core | yes |
+| thd_hi, 5 mVpk at 10 Hz (stretch) | under 1% | 0.073% | | | extracted core | yes |
+| x_at_va, X against VA at the operating point (project's own) | at most 5 mV | 0.40 mV | 0.0039 mV | 1.86 mV | extracted core | yes |
 | x_settle, X common mode after a 1 ms ramp (project's own) | at most 50 ms | 2.0 ms | 9.6 ms | 7.2 ms | extracted core | yes |
-| latch, recovery from the latched states (project's own) | at most 50 ms | 43.3 ms | 43.5 ms | 38.0 ms | extracted core | yes |
-| ramp_fast, after a 0.1 ms ramp (project's own) | at most 50 ms | 27.0 ms | 23.8 ms | 37.6 ms | extracted core | yes |
-| ramp_slow, after a 30 ms ramp (project's own) | at most 50 ms | 13.8 ms | 20.9 ms | no value | extracted core | no, listed |
-| dip, after the rail dips to 0.2 V for 2 ms (project's own) | at most 50 ms | 4.5 ms | 4.9 ms | 37.0 ms | extracted core | yes |
-| cm_loop_peak, common-mode loop, 20 / 32 dB range (project's own) | at most -6 dB | -7.1 / -17.1 dB | -7.1 / -16.7 dB | -18.2 / -29.3 dB | extracted core | yes |
-| fh_margin, fH of the 32 dB range (project's own) | at least 165 Hz | 274 Hz | 188 Hz | 365 Hz | extracted core | yes |
-| idd_corner, at each corner's own supply and temperature, 20 / 32 dB (project's own) | at most 85 nA | 63.4 / 63.4 nA | 54.6 / 55.7 nA | 84.3 / 84.0 nA | extracted core | yes |
+| latch, recovery from the latched states (project's own) | at most 50 ms | 43.4 ms | 44.6 ms | 38.0 ms | extracted core | yes |
+| ramp_fast, after a 0.1 ms ramp (project's own) | at most 50 ms | 27.0 ms | 24.0 ms | 37.6 ms | extracted core | yes |
+| ramp_slow, after a 30 ms ramp (project's own) | at most 50 ms | 13.8 ms | 16.6 ms | no value | extracted core | no, listed |
+| dip, after the rail dips to 0.2 V for 2 ms (project's own) | at most 50 ms | 4.4 ms | 4.8 ms | 37.0 ms | extracted core | yes |
+| cm_loop_peak, common-mode loop, 20 / 32 dB range (project's own) | at most -6 dB | -7.3 / -17.4 dB | -6.8 / -16.3 dB | -17.6 / -27.8 dB | extracted core | yes |
+| fh_margin, fH of the 32 dB range (project's own) | at least 165 Hz | 258 Hz | 199 Hz | 332 Hz | extracted core | yes |
+| idd_corner, at each corner's own supply and temperature, 20 / 32 dB (project's own) | at most 85 nA | 63.6 / 63.5 nA | 54.7 / 55.8 nA | 84.4 / 84.1 nA | extracted core | yes |
 | body_fwd, core alone (signoff/core.toml) | at most 5 mV | 0.71 mV | 0.22 mV | 3.75 mV | extracted layout | yes |
 
-The body path adds 4.3 % of stage 1's transconductance at tt (4.8 % at
-ss, -1.1 % at ff; `signoff sim signoff/arlume.toml body --at gain=1`,
+The body path adds 4.2 % of stage 1's transconductance at tt (4.7 % at
+ss, -1.0 % at ff; `signoff sim signoff/arlume.toml body --at gain=1`,
 extracted core).
 
 The start-up is held in two phases by two timers that follow the rail's
@@ -102,13 +103,14 @@ level, so it starts after a fast or a slow ramp and after a dip (design
 notes 7.24). Every start-up row is met at every corner except ramp_slow
 at ff, where the release comes before the loops have settled. Over
 mismatch at ss the channel does not hold the pair's offset: 18 of 20
-samples are out of regulation (design notes 8.5). Both stand in
-`signoff/pending` with their figures, as do the last `make mc` run's
-results (design notes 8.8).
+samples are out of regulation (design notes 8.5). With slow transistors
+at 70 C, and at 0 C with 0.55 V, the stability bench gives no value
+(design notes 8.9). These stand in `signoff/pending` with their figures,
+as do the last `make mc` run's results (design notes 8.8).
 
 The rows marked as the project's own are in `signoff/arlume.toml`: they
 keep cases of the design review (C2, C1, the second round's latched
-states, T5, T6 and T10) as rows of the sign-off.
+states, T5, T6, T10 and X1) as rows of the sign-off.
 `signoff run signoff/core.toml` judges the drawn core alone: DRC, LVS
 against the hand-drawn schematic, extraction, the body_fwd row and the
 planted layout fault. `signoff run signoff/arlume.toml` also plants two
@@ -166,9 +168,10 @@ netlists and prints one line a sample (gain, fH, fL, VT, YR, supply
 current, regulation, and the start-up bench's ramp and latched-start
 times), with the count of samples out of regulation and of samples that
 latch or do not settle in 50 ms. `make crossings` runs the off-CI corners
-of `crossings/crossings.toml` (the transistors' extremes at 0.45 V, and
-the passives against the transistors) with the drawn core extracted; the
-design review, section 5, gives its results. `make core` draws the core with Magic into
+of `crossings/crossings.toml` (the transistors' extremes at 0.45 V,
+typical and fast transistors at 0 C and 0.45 V, and the passives against
+the transistors) with the drawn core extracted; the datasheet, section 7,
+gives its results. `make core` draws the core with Magic into
 `build/layout/core.gds`, `make lvs` and `make pex` run the sign-off's
 match and extraction on it, and `make picture` redraws
 `doc/core_layout.png`. `make model` compiles the Verilog-A model with
