@@ -26,8 +26,8 @@ Miller compensation and a continuous-time common-mode feedback amplifier.
 Its nulling devices are biased from replica diodes on the outputs, so the
 differential loop keeps its phase margin over supply and temperature.
 Stacked MOS pseudo-resistors give the DC paths. A start-up circuit that
-follows the rail's level holds the slow nodes for about 30 ms after the
-rail comes up, and again after a dip.
+follows the rail's level holds the slow nodes for about 30 ms after a
+fast ramp, and again after a dip.
 
 The block diagram shows the signal path and the bias loops. Unit u is one
 ``cap_mim_m3_1`` of 16 um by 16 um, about 0.5 pF.
@@ -97,6 +97,8 @@ below, which are those of every testbench.
    * - Supply
      - 0.45 to 0.55 V, with 20 mV peak-to-peak square ripple at 1 kHz
        (1 us edges)
+   * - Supply ramp
+     - from 0 V to the supply within 30 ms
    * - Temperature
      - 0 to 70 C
    * - Reference current
@@ -476,6 +478,12 @@ run at tt, on commit b361ba2, gave the results below.
      - 54 of 100
      - 40 of 100
 
+The out-of-regulation count judges the output common mode (within 30 mV
+of VMID) and the rails (each output 30 mV inside them), not the outputs'
+difference. The pair's offset reaches the outputs at about the
+capacitive gain after power-up and leaves only with the lower pole's
+time constant, so some samples hold their outputs far apart for minutes.
+
 At ss (``make mc CORNER=ss``, same commit) 99 of 100 samples are out of
 regulation in each range (section 11). PSRR over the specification's 20
 samples at tt is 49.1 dB at the worst sample (``psrr``, extracted core).
@@ -674,10 +682,13 @@ The drawn core (``make picture``):
   inputs such as the sampling capacitors' common mode.
 - GAIN is static and is meant to be set before the rail comes up. A
   change while the channel runs has not been simulated.
-- The supply range is 0.45 to 0.55 V. The start-up circuit holds the slow
-  nodes for about 20 to 40 ms after the rail has come up, and again after
-  the rail dips (the testbenches dip it to 0.2 V for 2 ms). Each output
-  drives 2 pF.
+- The supply range is 0.45 to 0.55 V. The start-up timers run from the
+  rail detector's threshold. After a ramp of 1 ms or less the hold ends
+  about 20 to 40 ms after the rail has come up, after a slower ramp
+  sooner, and again after the rail dips (the testbenches dip it to 0.2 V
+  for 2 ms). On a ramp slower than 30 ms the hold ends before the rail is
+  up, the channel settles late and the supply current stays over 100 nA
+  for a time after power-up. Each output drives 2 pF.
 
 11. Known limits
 ================
@@ -714,6 +725,9 @@ from a figure above where it says so.
   0 C and 0.55 V the bench finds no operating point. A copy of each deck
   with a wider window or looser tolerances gives pm_diff of 71 to 84 deg
   and 67 deg there.
+- Over mismatch, a sample whose outputs sit far apart after power-up has
+  less output swing, and a millivolt input on it loses gain and distorts
+  (seen at tt).
 - The noise figures are estimates from .noise; ngspice has no noise in
   transient analysis.
 - The model follows the 32 dB range closely. Its noise, PSRR, swing and

@@ -687,6 +687,13 @@ the table below, in the project's own numbering.
      - Minor
      - The mismatch script reads the targets first (review T1).
      - ``make mc SAMPLES=2`` in a fresh clone, then ``make mc``.
+   * - D5
+     - No document gave the supply ramp that the figures need, or the
+       pair's offset at the outputs over mismatch.
+     - Minor
+     - Datasheet and README: ramp within 30 ms, hold timing, offset at
+       the outputs.
+     - None (documents).
 
 9. Found at the crossings after the third round
 ===============================================

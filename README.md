@@ -99,7 +99,7 @@ ss, -1.0 % at ff; `signoff sim signoff/arlume.toml body --at gain=1`,
 extracted core).
 
 The start-up is held in two phases by two timers that follow the rail's
-level, so it starts after a fast or a slow ramp and after a dip (design
+level, so it starts after a ramp of up to 30 ms and after a dip (design
 notes 7.24). Every start-up row is met at every corner except ramp_slow
 at ff, where the release comes before the loops have settled. Over
 mismatch at ss the channel does not hold the pair's offset: 18 of 20
