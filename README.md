@@ -50,17 +50,14 @@ bench breaks its loops in that extracted core too. The corners are tt
 that the bench gave no figure because some judged node had not settled.
 Rows not met are listed with their reasons in `signoff/pending`.
 
-That CI run (commit 85caf5a; the commits after it change documents only)
-took 9 minutes 51 seconds on eight cores, shared with other simulations,
-and passed: `signoff run signoff/arlume.toml` ended SIGNOFF OPEN
-(everything that failed stands in `signoff/pending`; both planted circuit
-faults were caught) and `signoff run signoff/core.toml` ended SIGNOFF
-PASS. The model_fh row compares the Verilog-A model, fitted at each
-corner, with the transistors. The datasheet, `doc/datasheet.rst`, gives
-each figure with its source and the runs that this table leaves out.
-The CI run of commit 221d4db (documents, the mismatch script and a
-refactor of the stability bench after 85caf5a) gave the same figures and
-passed in 9 minutes 3 seconds.
+That CI run (commit 8c8b6fd; the commits after it change documents only)
+took 8 minutes 52 seconds on eight cores and passed: `signoff run
+signoff/arlume.toml` ended SIGNOFF OPEN (everything that failed stands in
+`signoff/pending`; both planted circuit faults were caught) and `signoff
+run signoff/core.toml` ended SIGNOFF PASS. The model_fh row compares the
+Verilog-A model, fitted at each corner, with the transistors. The
+datasheet, `doc/datasheet.rst`, gives each figure with its source and the
+runs that this table leaves out.
 
 | row | limit | tt | ss | ff | netlist | met |
 |---|---|---|---|---|---|---|
