@@ -23,8 +23,8 @@ XCC2 CZ2 Y2 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=6 ; matches CC1
 * 2 to 129 MOhm, because VDD less VMID is only 0.19 V at ff, 0 C, 0.45 V.
 XMPZ1A GZ1 CMC PZ1 VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=1.4 nf=1 ; with MPZ1B about 75 pA, so that its triode load on OUTP stays under 0.5 nS where GZ1 nears VDD
 XMPZ1B PZ1 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=1.4 nf=1 ; L 20 is the longest the kit bins
-XMDZ1 GZ1 GZ1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=18 nf=1 ; one finger of MZ1
-XMZ1 OUTP GZ1 CZ1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=216 nf=12 ; twelve fingers of MDZ1, 25 to 42 MOhm over process, supply and temperature
+XMDZ1 GZ1 GZ1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=18 nf=1 ; one finger of MZ1 for an exact ratio, its Vgs leaves MPZ1A 29 mV at ff, 0 C, 0.45 V
+XMZ1 OUTP GZ1 CZ1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=216 nf=12 ; twelve fingers of MDZ1, 31 to 42 MOhm in the channel; wide so that GZ1 stays under VDD at ff, 0 C, 0.45 V, short to keep its area near 110 um2
 XMPZ2A GZ2 CMC PZ2 VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=1.4 nf=1 ; matches MPZ1A
 XMPZ2B PZ2 CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=1.4 nf=1 ; matches MPZ1B
 XMDZ2 GZ2 GZ2 OUTN VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=18 nf=1 ; matches MDZ1

@@ -337,7 +337,7 @@ integrator. The 20 dB range's gain at 10 Hz is 19.96, 19.95 and 19.59 dB
 and its upper -3 dB point 1336, 1149 and 1051 Hz at tt, ss and ff
 (extracted core, ``channel`` with ``--at gain=0``). At tt it peaks
 0.16 dB over its midband at 562 Hz (the ``model`` bench's .ac of the
-transistors). The differential
+transistors in the same CI run). The differential
 output swing, where stage 2's small-signal gain has fallen to a tenth, is
 367, 305 and 303 mV peak (the ``model`` bench's DC sweep of stage 2 inside
 the channel, extracted core). The body path adds 4.2 %,
@@ -362,8 +362,7 @@ transistors at that corner (the channel's .ac in both ranges, its .noise
 and PSRR, its operating point, and a DC sweep of stage 2 for the swing),
 writes them as the card ``arlume_fit`` into its run folder, compiles the
 model and compares its .ac with the transistors'. The fitted parameters
-are listed below (``signoff sim signoff/arlume.toml model --corner
-tt,ss,ff``).
+of the CI run are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -499,8 +498,9 @@ cross them (``crossings/crossings.toml``), all at 0.45 V unless named:
 slow transistors at 0 C and fast ones at 70 C with typical passives,
 typical transistors at 0 C with typical passives and fast ones at 0 C
 with their low passives (where VDD less VMID is least), and the
-transistors' extremes against the opposite passives. Its last run, on the
-extracted core, gave the figures below. Every row is met at each
+transistors' extremes against the opposite passives. Its last run, with
+the circuit of commit 0c20239 and the extracted core, gave the figures
+below. Every row is met at each
 crossing; the command still exits 1 because ``signoff sim`` judges the
 gain_hi row on the 20 dB range's runs as well. The row pm_diff_cold_low
 holds the differential loop at the two cold crossings of typical and fast
@@ -723,10 +723,10 @@ from a figure above where it says so.
   over VMID in the 20 dB range at every supply, because the CMFB holds its
   sense node at VMID while the outputs sit higher (``signoff sim
   signoff/arlume.toml stab --corner ss --at gain=0 --at vdd=0.45,0.5,0.55
-  --at temp=70``, extracted core, which gives no margins there). With slow transistors at
-  0 C and 0.55 V the bench finds no operating point. A copy of each deck
-  with a wider window or looser tolerances gives pm_diff of 71 to 84 deg
-  and 67 deg there.
+  --at temp=70``, extracted core, which gives no margins there). With
+  slow transistors at 0 C and 0.55 V the bench finds no operating point.
+  One-off copies of those decks with a wider window or looser tolerances
+  give pm_diff of 71 to 84 deg and 67 deg there (design notes 8.9).
 - Over mismatch, a sample whose outputs sit far apart after power-up has
   less output swing, and a millivolt input on it loses gain and distorts
   (seen at tt).

@@ -1746,8 +1746,9 @@ PMOS of ``L = 20`` on CMC, a diode of one finger (``W = 18``,
 with the current, and more than in proportion because the diode's Vgs
 falls too: at most 0.48 nS, at the cold, low supply (one-off deck). MZ
 reads 25 to 42 MOhm over the 27 crossings in that deck, and 31 to
-42 MOhm in the channel's operating points (32.5 MOhm at tt). ``stab``
-over the crossings (extracted core): pm_diff 57.0 deg (ff, 27 C, 0.55 V)
+42 MOhm in the channel's operating points (32.5 MOhm at tt). ``signoff
+sim signoff/arlume.toml stab --corner tt,ss,ff --at gain=0 --at
+vdd=0.45,0.5,0.55 --at temp=0,27,70`` (extracted core): pm_diff 57.0 deg (ff, 27 C, 0.55 V)
 to 86.2 deg (tt, 70 C, 0.55 V), 60.6 deg at ff and 63.0 deg at tt at
 0 C and 0.45 V; pm_cmfb 78.6 to 90.3 deg. At the three corners
 (``--corner tt,ss,ff``): pm_diff 61.7, 69.2 and 74.4 deg, pm_cmfb 81.2,
