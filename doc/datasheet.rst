@@ -119,7 +119,8 @@ The table below gives every row of the specification and the project's
 own rows with the figure at each corner. Unless a row says otherwise, the
 figures come from the CI run of commit 8c8b6fd (``.ci/run`` on a fresh
 clone with an empty HOME, which runs ``signoff run signoff/arlume.toml``;
-the later commits change documents only) on the extracted core: the drawn
+the later commits change documents and comments only, and give the same
+netlists) on the extracted core: the drawn
 core extracted by Magic (capacitance only) inside the channel, with the
 other cells from their schematics. The bench named in the last column is
 run by ``signoff sim signoff/arlume.toml BENCH --corner tt,ss,ff``.

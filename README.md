@@ -50,8 +50,9 @@ bench breaks its loops in that extracted core too. The corners are tt
 that the bench gave no figure because some judged node had not settled.
 Rows not met are listed with their reasons in `signoff/pending`.
 
-That CI run (commit 8c8b6fd; the commits after it change documents only)
-took 8 minutes 52 seconds on eight cores and passed: `signoff run
+That CI run (commit 8c8b6fd; the commits after it change documents and
+comments only, and give the same netlists) took 8 minutes 52 seconds on
+eight cores and passed: `signoff run
 signoff/arlume.toml` ended SIGNOFF OPEN (everything that failed stands in
 `signoff/pending`; both planted circuit faults were caught) and `signoff
 run signoff/core.toml` ended SIGNOFF PASS. The model_fh row compares the
